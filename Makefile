@@ -1,0 +1,32 @@
+# urban-hush: adc_driver build and sign-off
+PYTHON  ?= /usr/bin/python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+include mk/logic.mk
+
+.PHONY: all netlists function test signoff clean
+
+all: netlists logic-build function
+
+# generated netlists, remade from their scripts
+netlists: ip/trim_dac.spice
+
+ip/trim_dac.spice: ip/trim_dac.py
+	$(PYTHON) ip/trim_dac.py
+
+# whole circuit at the typical corner, nominal devices
+function: netlists logic-build
+	signoff sim signoff/adc_driver.toml function --corner tt --samples 0
+
+# everything from source, the controller tests, then sign-off on every configuration
+test: netlists logic-test signoff
+
+signoff: netlists logic-build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

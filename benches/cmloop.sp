@@ -1,0 +1,70 @@
+adc_driver common-mode loop gains, Tian probe in each loop, 2 pF and 0.3 pF loads
+
+.options num_threads=1
+.include $ROOT/ip/amp.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibias 0 ibias 10u
+
+* sources, 0.6 V through 50 Ohm
+vsp sp 0 0.6
+vsn sn 0 0.6
+rsp sp vinp 50
+rsn sn vinn 50
+
+* driver at mid-code, comparator idle, each common-mode loop open at a probe
+XFB vinp vinn inp inn voutp voutn 0 feedback
+XBIAS ibias ibt1 ibl1 ib2 ibda ibot ibdac ibcmp vcasn vs2ref vdd 0 bias_gen
+XAMP inp inn voutp voutn vcm ibt1 ibl1 ib2 ibda ibot ibdac vcasn vs2ref vdd 0 0 0 0 0 0
++ y1 x1 y2 x2 y3 x3 vdd 0 amp
+XCMP voutp voutn vcm ibcmp 0 0 0 0 cmp vdd 0 comparator
+cl1 voutp 0 2p
+cl2 voutn 0 2p
+
+* probes: stage 1 (vcmfb1), stage 2 (load gates), output (sink gates)
+vp1 x1 y1 dc 0 ac 0
+ip1 0 y1 dc 0 ac 0
+vp2 x2 y2 dc 0 ac 0
+ip2 0 y2 dc 0 ac 0
+vp3 x3 y3 dc 0 ac 0
+ip3 0 y3 dc 0 ac 0
+
+.control
+op
+
+foreach cload 2p 0.3p
+  alter cl1 c=$cload
+  alter cl2 c=$cload
+
+  foreach probe 1 2 3
+    alter vp$probe acmag=1
+    ac dec 40 10 2g
+    let tv = -v(y$probe)/v(x$probe)
+    set vplot = $curplot
+    alter vp$probe acmag=0
+
+    alter ip$probe acmag=1
+    ac dec 40 10 2g
+    let iv = i(vp$probe)
+    let ti = (1+iv)/iv
+    alter ip$probe acmag=0
+
+    let tvs = {$vplot}.tv
+    destroy {$vplot}
+    let t = (tvs*ti-1)/(tvs+ti+2)
+    let mag = db(t)
+    let phase = 180*cph(t)/pi
+    meas ac fc when mag=0 fall=1
+    meas ac phc find phase when mag=0 fall=1
+    * The margin is the angle between T and -1 at the crossover, taken on the principal phase, since
+    * an opened common-mode loop can leave a plant with right-half-plane poles and a wound-up phase.
+    let principal = phc-360*floor((phc+180)/360)
+    let pm_deg = 180-abs(principal)
+    echo "pm_deg = $&pm_deg"
+    destroy $curplot
+  end
+end
+.endc
+.end

@@ -1,0 +1,67 @@
+adc_driver differential loop gain, Tian probe, 2 pF and 0.3 pF loads
+
+.options num_threads=1
+.include $ROOT/ip/amp.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibias 0 ibias 10u
+
+* sources, 0.6 V through 50 Ohm
+vsp sp 0 0.6
+vsn sn 0 0.6
+rsp sp vinp 50
+rsn sn vinn 50
+
+* driver at mid-code, comparator idle
+XFB vinp vinn fbp fbn voutp voutn 0 feedback
+XBIAS ibias ibt1 ibl1 ib2 ibda ibot ibdac ibcmp vcasn vs2ref vdd 0 bias_gen
+XAMP inp inn voutp voutn vcm ibt1 ibl1 ib2 ibda ibot ibdac vcasn vs2ref vdd 0 0 0 0 0 0
++ vcmfb1 vcmfb1 g2 g2 vcmfb3 vcmfb3 vdd 0 amp
+XCMP voutp voutn vcm ibcmp 0 0 0 0 cmp vdd 0 comparator
+cl1 voutp 0 2p
+cl2 voutn 0 2p
+
+* probe between the feedback network and the amplifier inputs, driven in differential mode
+vpp inp fbp dc 0 ac 1
+vpn inn fbn dc 0 ac 1 180
+iip fbn fbp dc 0 ac 0
+
+.control
+op
+
+* 2 pF, then 0.3 pF with the sampling capacitors switched off
+foreach cload 2p 0.3p
+  alter cl1 c=$cload
+  alter cl2 c=$cload
+
+  alter vpp acmag=1
+  alter vpn acmag=1
+  alter vpn acphase=180
+  alter iip acmag=0
+  ac dec 40 10 2g
+  let tv = -(v(fbp)-v(fbn))/(v(inp)-v(inn))
+  set vplot = $curplot
+
+  alter vpp acmag=0
+  alter vpn acmag=0
+  alter iip acmag=1
+  ac dec 40 10 2g
+  let idiff = i(vpp)-i(vpn)
+  let ti = (2+idiff)/idiff
+  let tvs = {$vplot}.tv
+  destroy {$vplot}
+  let t = (tvs*ti-1)/(tvs+ti+2)
+  let mag = db(t)
+  let phase = 180*cph(t)/pi
+  meas ac fc when mag=0 fall=1
+  meas ac phc find phase when mag=0 fall=1
+  * margin: angle between T and -1 at the crossover, on the principal phase, as in the cmloop testbench
+  let principal = phc-360*floor((phc+180)/360)
+  let pm_deg = 180-abs(principal)
+  echo "pm_deg = $&pm_deg"
+  destroy $curplot
+end
+.endc
+.end

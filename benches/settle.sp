@@ -1,0 +1,53 @@
+adc_driver settling of a 1 V differential output step, and a common-mode kick
+
+.options num_threads=1
+.include $ROOT/ip/amp.spice
+.include $ROOT/ip/adc_driver.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibias 0 ibias 10u
+
+* sources through 50 Ohm, 1 ns edges
+* The differential input steps from +0.5 V to -0.5 V at 200 ns, so the output steps from -0.5 V to +0.5 V.
+* A 100 mV common-mode step follows at 600 ns.
+vsp sp 0 pwl(0 0.85 200n 0.85 201n 0.35 600n 0.35 601n 0.45)
+vsn sn 0 pwl(0 0.35 200n 0.35 201n 0.85 600n 0.85 601n 0.95)
+rsp sp vinp 50
+rsn sn vinn 50
+
+* driver at mid-code, comparator idle
+vcode d5 0 {vdd}
+XDUT vinp vinn voutp voutn vcm ibias d5 0 0 0 0 0 0 0 0 0 0 cmp vdd 0 adc_driver
+cl1 voutp 0 2p
+cl2 voutn 0 2p
+
+.control
+save v(voutp) v(voutn)
+foreach cload 2p 0.3p
+  alter cl1 c=$cload
+  alter cl2 c=$cload
+  tran 0.1n 1000n 0 0.2n
+  let vout = v(voutp)-v(voutn)
+  let vcmo = (v(voutp)+v(voutn))/2
+
+  * differential step: last time outside 0.1% of the 1 V step
+  meas tran vfinal avg vout from=550n to=600n
+  meas tran vstart avg vout from=150n to=200n
+  let band = 1e-3*abs(vfinal-vstart)
+  let error = abs(vout-vfinal)-band
+  meas tran tlast when error=0 fall=last from=200n to=600n
+  let t_ns = (tlast-200n)*1e9
+  echo "t_ns = $&t_ns"
+
+  * common-mode kick: last time the output common mode is more than 1 mV off its final value
+  meas tran cmfinal avg vcmo from=950n to=1000n
+  let cmerror = abs(vcmo-cmfinal)-1m
+  meas tran cmlast when cmerror=0 fall=last from=600n to=1000n
+  let cm_t_ns = (cmlast-600n)*1e9
+  echo "cm_t_ns = $&cm_t_ns"
+  destroy $curplot
+end
+.endc
+.end

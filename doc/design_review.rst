@@ -1,0 +1,83 @@
+adc_driver design review
+========================
+
+The plan was reviewed before any circuit existed, and again later from the plan and the specification alone.
+Each fault below was shown with a failing case. The last column names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The search cell sat on the side of a set bit, so trial code t was tested halfway to t + 1 and the search
+       ended up to 1.5 LSB away. An offset of 402 uV ended at code 32 with 299 uV left.
+     - high
+     - The search cell feeds side 2 during the search, so trial t is tested halfway between t - 1 and t.
+     - Icarus test ``tests/trim_ctrl_tb.sv`` (offset swept in 0.05 LSB steps of both signs, final code must be the
+       nearest); the function bench's offset row.
+   * - R2
+     - With the amplifier inputs shorted for the trim, the offset from resistor ratio mismatch across the 0.15 V
+       between source and amplifier common modes was never seen, leaving about 0.4 mV rms.
+     - high
+     - The trim runs in the normal closed loop with the driver inputs held at 0.6 V. The comparator has two
+       offset-stored preamplifiers.
+     - function bench, offset row over 20 mismatch samples at every corner.
+   * - R3
+     - A 40 uA second stage left the RNMC pole pair undamped, in the right half plane at the typical corner.
+     - high
+     - Stage 2 runs at 150 uA a side (gm2 near 2 mS) and Cm2 is set with the loop's phase margin.
+     - loop bench (pm_deg) at every corner, settle bench.
+   * - R4
+     - A pseudo-differential second stage made a -> b -> out non-inverting for common mode, and Cm1 closed it
+       as positive feedback with a real pole at 25 to 65 MHz.
+     - high
+     - Stage 2 is a source-coupled pair on a tail. Stage 1 has its own common-mode loop on the stage-2 common
+       source, and stage 2 a resistive sense on its loads.
+     - cmloop bench (pm_deg of each common-mode loop), common-mode kick in the settle bench.
+   * - R5
+     - The trim span followed the poly resistor corner and fell to 5.3 mV at ff_cold.
+     - high
+     - The DAC reference is a 1/16 replica of the input pair driven by a fixed fraction of vcm, so the span is a
+       resistor ratio times vcm.
+     - trimspan bench at every corner, offset row.
+   * - R6
+     - The noise budget left out the flicker noise of the NMOS loads, 13.6 nV/rtHz at ss_hot for L = 2 um.
+     - high
+     - The loads are 10 um long with a large overdrive, and the common-mode part of each load is a small
+       separate device.
+     - noise bench (amp_nv) at every corner.
+   * - R7
+     - The tail had 0.19 V at ss_cold, not 0.33 V.
+     - medium
+     - The pair's well is tied to the tail node, and the tail is one long device sized for a small Vdsat.
+     - every row at ss_cold, and the crossing runs outside CI.
+   * - R8
+     - The sign of the gain depended on which summing node vinp reached.
+     - low
+     - The Rin from vinp joins inn, where voutp returns.
+     - function bench (error_mv).
+   * - S1
+     - When the SAR opens its sampling switches the load falls from 2 pF to about 0.3 pF, which by the damping
+       rule could put the closed-loop pole pair in the right half plane.
+     - high
+     - Checked by simulation rather than by the rule: the loop keeps its margin at 0.3 pF (see the loop figures).
+     - loop, cmloop and settle benches each run at 2 pF and at 0.3 pF, printing both under the same rows.
+   * - S2
+     - The stage-2 load loop was called passive, so no bench printed its phase margin. With 500 kOhm and
+       100 fF gates its margin could be far below 45 degrees.
+     - high
+     - Each sense resistor is bypassed by a 128 fF MIM capacitor that sets the lead, and the loop is opened at
+       its own pins.
+     - cmloop bench prints pm_deg for the stage-2 loop too.
+   * - S3
+     - Restoring a stored code had no defined timing, so a load pulse with the clock stopped or a single 20 ns
+       bus cycle would leave the code at mid-code.
+     - high
+     - load is a synchronised level: code_in held stable, load high for at least 3 cycles of a running clk.
+       load is ignored while busy. This is written in the controller and the datasheet.
+     - Icarus test ``tests/trim_ctrl_tb.sv`` (restore after reset, load while busy) and the d_cosim deck.

@@ -1,0 +1,20 @@
+* three-stage RNMC amplifier with a common-mode loop for every stage
+* Each common-mode loop runs through one pair of pins (vcmfb1 and vcmfb1g, g2sense and g2, vcmfb3 and vcmfb3g),
+* which the level above joins, so that the cmloop testbench can open it there.
+.subckt amp inp inn voutp voutn vcm ibt1 ibl1 ib2 ibda ibot ibdac vcasn vs2ref d5 d4 d3 d2 d1 d0 search
++ vcmfb1 vcmfb1g g2sense g2 vcmfb3 vcmfb3g vdd vss
+
+XS1 inp inn a1 a2 vcmfb1g vcasn ibt1 ibl1 ibdac vcm d5 d4 d3 d2 d1 d0 search vdd vss stage1
+XS2 a1 a2 b1 b2 s2 g2 g2sense ib2 vdd vss stage2
+XS3 b1 b2 voutp voutn vcmfb3g vdd vss stage3
+XCM3 voutp voutn vcm vcmfb3 ibda vdd vss cmfb_dda
+XCM1 s2 vs2ref vcmfb1 ibot vdd vss cmfb_ota
+
+* outer Miller, a to the output that is inverted from it
+XCM1P a1 voutp sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+XCM1N a2 voutn sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+
+* inner Miller across stage 2, 1.15 pF: damps the stage-2 and output pole pair with the load at 2 pF or 0.3 pF
+XCM2P a1 b1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCM2N a2 b2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+.ends amp

@@ -1,0 +1,40 @@
+* bias generator: one master on ibias, one mirrored leg a consumer
+.subckt bias_gen ibias ibt1 ibl1 ib2 ibda ibot ibdac ibcmp vcasn vs2ref vdd vss
+
+* junctions: ad = as = 0.29 W, pd = ps = W + 0.58 nf
+* Mirrors are ratioed by whole 2 um (NMOS) or 4 um (PMOS) fingers, four or more to a device,
+* because the kit's models bin on total width and narrow devices do not scale.
+
+* NMOS master, 1 uA a finger at L = 2 for matching
+XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
+
+* NMOS legs sinking from the consumers' PMOS diodes
+XMNT1 ibt1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
+XMNOT ibot ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XMNDA ibdac ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XMNCP ibcmp ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=12.9 ps=12.9
+XMNP0 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
+
+* PMOS master, 2 uA a finger
+XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=22.9 ps=22.9
+
+* PMOS legs sourcing into the consumers' NMOS diodes
+XMPL1 ibl1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.2 as=16.2 pd=64.1 ps=64.1
+XMP2 ib2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=45.8 ps=45.8
+XMPDA ibda vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=13.74 ps=13.74
+
+* cascode gate: diode riding a floor resistor
+* 10 uA at the stage-1 cascode's density, so its source sits near I R = 0.45 V
+XMPCS vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=22.9 ps=22.9
+XMNCS vcasn vcasn nfloor vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=3.08 ps=3.08
+XRF nfloor vss vss sky130_fd_pr__res_high_po w=1 l=138
+
+* stage-2 common-source reference, 4 uA into 70 kOhm
+* At 0.28 V the stage-2 tail stays saturated through the common-mode swings of a at power-up.
+XMPS2 vs2ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1 l=215
+
+* estimated wire loads
+CW1 vcasn vss 20f
+CW2 vs2ref vss 20f
+.ends bias_gen
