@@ -1,0 +1,43 @@
+# adc_driver design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs at the typical corner unless an entry says otherwise.
+
+## Mirror ratios off by up to 40 %
+
+The bias legs came out 20 to 40 % away from their drawn ratios (a 4 uA leg gave 3.1 uA). The kit's continuous models bin on total width, so a narrow device or one of two or three fingers does not scale with its width. A device-by-device check against an eight-finger reference showed errors from -39 % to +19 %. Mirrors are now ratioed by whole 2 um (NMOS) or 4 um (PMOS) fingers with four or more to a device, or by repeated copies of one device (the output-stage diode, the DDA tails, the stage-1 load diode).
+
+## Stage-1 common-mode loop out of range
+
+The stage-2 common source sat at 0.39 V against a 0.22 V reference, with the stage-1 pair close to triode. The OTA's tail was too small for the range the loop needed, and the split load was not centred. The OTA tail went to 12 uA, its output diode became a copy of a stage-1 common-mode device, and the fixed part of the load was sized so that the loop sits mid-range.
+
+## Open-loop gain of 72 dB
+
+The pfet_01v8_lvt pair at L = 0.5 um had 37 kOhm of output resistance, and stages 2 and 3 at L = 0.5 um gave about 21 dB each. The pair became 128/1 um (gm/Id near 14 at 32 uA), and stages 2 and 3 went to L = 1 um. The gain rose to 91 to 92 dB. Stage 3 stays loaded by the 20 kOhm feedback path, which sets most of what is left.
+
+## Input noise of 17.5 nV/rtHz
+
+The NMOS loads of stage 1 (L = 5 um, Vov near 0.18 V) gave 19 nV/rtHz each at the output, thermal and flicker about equal, against 13 nV/rtHz for each input device. The loads went to L = 10 um with an overdrive near 0.3 V, the cascode floor rose to 0.45 V to make room, and the common-mode part of each load became a 3/10 um device. The noise fell to 13.0 nV/rtHz.
+
+## Stage-1 common-mode OTA cut off
+
+With the L = 10 um common-mode devices, their diode sits near 0.94 V, above the common source of the OTA's PMOS pair (near 0.75 V), so the pair had no drain voltage. The OTA now loads its pair with low NMOS diodes and folds the output current up through an NMOS and a PMOS mirror into the copy diode.
+
+## Common-mode relaxation oscillation at power-up
+
+In the first whole-circuit run the trim ended 3 to 5 mV off. The amplifier had powered up into a 2.5 MHz common-mode limit cycle (output common mode from 0.46 to 1.77 V), although every small-signal run, which starts at the operating point, was clean. The stage-2 load gates followed b through the 500 kOhm sense against 2.4 pF of gate, about 0.6 us, so b collapsed whenever a moved. The stage-2 tail then went into triode and closed the positive common-mode loop through Cm1 that the source-coupled second stage is meant to remove. Each sense resistor now has a 1 pF bypass capacitor, the stage-2 reference went from 0.22 to 0.28 V, and the stage-2 tail and pair were widened, so the tail keeps its saturation through the swing. A power-up transient of the amplifier alone now settles.
+
+## Slow settling with the sampling capacitors off
+
+After the bypass capacitors were added, the open-loop response peaked near 60 MHz and the 1 V step took 350 ns to settle with 0.3 pF loads. The inner Miller capacitor went from 0.5 to 1.15 pF, and both loads now settle in about 72 ns.
+
+## Common-mode loop margins read from a wound-up phase
+
+Opening the stage-2 load loop or the output loop leaves the rest of the amplifier with right-half-plane poles, so the phase of the Tian return ratio climbs past 360 degrees before the crossover and 180 plus the phase means nothing. The loop testbenches now take the margin as the angle between T and -1 at the crossover, on the principal phase. Closed-loop stability is shown separately by the power-up in the function testbench and by the common-mode kick in the settle testbench.
+
+## Output common mode 30 to 60 mV off 0.9 V
+
+The DDA has about 11 dB of loop gain, because its pairs are degenerated for the 0.6 to 1.2 V range, so the ratio between the stage-3 drivers and the sinks shows up as common-mode error. The sink ratio is centred at the typical corner. The error is not a limit of the specification, but it eats into the output swing and is still open.
+
+## Latch decisions flipped by the solver
+
+In the comparator's own testbench a 16 mV decision flipped with ngspice's default integration, because the solver stepped across the regeneration. That testbench sets method=gear, trtol=1 and reltol=1e-4.
