@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
 
-.PHONY: all netlists function test signoff clean
+.PHONY: all netlists function measure-test test signoff clean
 
 all: netlists logic-build function
 
@@ -19,8 +19,12 @@ ip/trim_dac.spice: ip/trim_dac.py
 function: netlists logic-build
 	signoff sim signoff/adc_driver.toml function --corner tt --samples 0
 
-# everything from source, the controller tests, then sign-off on every configuration
-test: netlists logic-test signoff
+# known-answer runs of the bench measurements
+measure-test:
+	tests/run_measure.sh
+
+# everything from source, the controller and measurement tests, then sign-off on every configuration
+test: netlists logic-test measure-test signoff
 
 signoff: netlists logic-build
 	@status=0; for config in $(CONFIGS); do \

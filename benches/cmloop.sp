@@ -39,30 +39,8 @@ foreach cload 2p 0.3p
   alter cl2 c=$cload
 
   foreach probe 1 2 3
-    alter vp$probe acmag=1
-    ac dec 40 10 2g
-    let tv = -v(y$probe)/v(x$probe)
-    set vplot = $curplot
-    alter vp$probe acmag=0
-
-    alter ip$probe acmag=1
-    ac dec 40 10 2g
-    let iv = i(vp$probe)
-    let ti = (1+iv)/iv
-    alter ip$probe acmag=0
-
-    let tvs = {$vplot}.tv
-    destroy {$vplot}
-    let t = (tvs*ti-1)/(tvs+ti+2)
-    let mag = db(t)
-    let phase = 180*cph(t)/pi
-    meas ac fc when mag=0 fall=1
-    meas ac phc find phase when mag=0 fall=1
-    * The margin is the angle between T and -1 at the crossover, taken on the principal phase, since
-    * an opened common-mode loop can leave a plant with right-half-plane poles and a wound-up phase.
-    let principal = phc-360*floor((phc+180)/360)
-    let pm_deg = 180-abs(principal)
-    echo "pm_deg = $&pm_deg"
+.include $ROOT/benches/measure/cm_probe.inc
+.include $ROOT/benches/measure/loop_margin.inc
     destroy $curplot
   end
 end

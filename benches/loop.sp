@@ -35,32 +35,8 @@ op
 foreach cload 2p 0.3p
   alter cl1 c=$cload
   alter cl2 c=$cload
-
-  alter vpp acmag=1
-  alter vpn acmag=1
-  alter vpn acphase=180
-  alter iip acmag=0
-  ac dec 40 10 2g
-  let tv = -(v(fbp)-v(fbn))/(v(inp)-v(inn))
-  set vplot = $curplot
-
-  alter vpp acmag=0
-  alter vpn acmag=0
-  alter iip acmag=1
-  ac dec 40 10 2g
-  let idiff = i(vpp)-i(vpn)
-  let ti = (2+idiff)/idiff
-  let tvs = {$vplot}.tv
-  destroy {$vplot}
-  let t = (tvs*ti-1)/(tvs+ti+2)
-  let mag = db(t)
-  let phase = 180*cph(t)/pi
-  meas ac fc when mag=0 fall=1
-  meas ac phc find phase when mag=0 fall=1
-  * margin: angle between T and -1 at the crossover, on the principal phase, as in the cmloop testbench
-  let principal = phc-360*floor((phc+180)/360)
-  let pm_deg = 180-abs(principal)
-  echo "pm_deg = $&pm_deg"
+.include $ROOT/benches/measure/diff_probe.inc
+.include $ROOT/benches/measure/loop_margin.inc
   destroy $curplot
 end
 .endc

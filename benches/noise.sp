@@ -41,8 +41,7 @@ cl4 toutn 0 2p
 .control
 * The differential output noise is divided by the noise gain of 2 to refer it to the amplifier input.
 noise v(voutp,voutn) vsp dec 1 100k 100k
-let amp_nv = onoise_spectrum/2*1e9
-echo "amp_nv = $&amp_nv"
+.include $ROOT/benches/measure/input_noise.inc
 
 noise v(toutp,toutn) vtp dec 1 100k 100k
 let closed_loop_nv = onoise_spectrum*1e9

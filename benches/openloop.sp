@@ -37,11 +37,6 @@ vdn drvn 0 dc 0 ac -0.5
 op
 ac dec 20 1 1g
 let gain = db((v(voutp)-v(voutn))/(v(inp)-v(inn)))
-meas ac gdc find gain at=1
-meas ac fu when gain=0 fall=1
-let gain_db = gdc
-let ugb_mhz = fu/1e6
-echo "gain_db = $&gain_db"
-echo "ugb_mhz = $&ugb_mhz"
+.include $ROOT/benches/measure/open_loop.inc
 .endc
 .end

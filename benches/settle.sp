@@ -31,22 +31,7 @@ foreach cload 2p 0.3p
   tran 0.1n 1000n 0 0.2n
   let vout = v(voutp)-v(voutn)
   let vcmo = (v(voutp)+v(voutn))/2
-
-  * differential step: last time outside 0.1% of the 1 V step
-  meas tran vfinal avg vout from=550n to=600n
-  meas tran vstart avg vout from=150n to=200n
-  let band = 1e-3*abs(vfinal-vstart)
-  let error = abs(vout-vfinal)-band
-  meas tran tlast when error=0 fall=last from=200n to=600n
-  let t_ns = (tlast-200n)*1e9
-  echo "t_ns = $&t_ns"
-
-  * common-mode kick: last time the output common mode is more than 1 mV off its final value
-  meas tran cmfinal avg vcmo from=950n to=1000n
-  let cmerror = abs(vcmo-cmfinal)-1m
-  meas tran cmlast when cmerror=0 fall=last from=600n to=1000n
-  let cm_t_ns = (cmlast-600n)*1e9
-  echo "cm_t_ns = $&cm_t_ns"
+.include $ROOT/benches/measure/settling.inc
   destroy $curplot
 end
 .endc

@@ -56,15 +56,11 @@ alter vd0 dc=0
 op
 let offset32 = (v(voutp)-v(voutn))/2
 
-* Zero trim lies halfway between codes 31 and 32, and the span is the shorter side of it.
-let zero = (op2.offset31+op4.offset32)/2
-let low_side = abs(op1.offset0-zero)
-let high_side = abs(op3.offset63-zero)
-let span_mv = 1e3*high_side
-if low_side < high_side
-  let span_mv = 1e3*low_side
-end
-echo "span_mv = $&span_mv"
+let offset0 = op1.offset0
+let offset31 = op2.offset31
+let offset63 = op3.offset63
+let offset32 = op4.offset32
+.include $ROOT/benches/measure/trim_span.inc
 print op1.offset0 op2.offset31 op3.offset63 op4.offset32
 .endc
 .end

@@ -71,9 +71,9 @@ Each fault below was shown with a failing case. The last column names the test o
      - The stage-2 load loop was called passive, so no bench printed its phase margin. With 500 kOhm and
        100 fF gates its margin could be far below 45 degrees.
      - high
-     - Each sense resistor is bypassed by a 128 fF MIM capacitor that sets the lead, and the loop is opened at
-       its own pins.
-     - cmloop bench prints pm_deg for the stage-2 loop too.
+     - Each sense resistor is bypassed by a 1 pF MIM capacitor (22 x 22 um) that sets the lead and keeps the
+       loads diodes at high frequency, and the loop is opened at its own pins.
+     - cmloop bench prints pm_deg for the stage-2 loop as well as the two active loops, at 2 pF and at 0.3 pF.
    * - S3
      - Restoring a stored code had no defined timing, so a load pulse with the clock stopped or a single 20 ns
        bus cycle would leave the code at mid-code.

@@ -7,10 +7,6 @@ LOGIC_COSIM_DECK := tests/cases/trim_ctrl_cosim.sp
 LOGIC_VVP        := build/trim_ctrl.vvp
 LOGIC_TB_VVP     := build/trim_ctrl_tb.vvp
 
-# ngspice hangs instead of exiting when d_cosim cannot run its vvp, so the
-# deck gets a wall-clock stop far above its normal run of under a second.
-LOGIC_NGSPICE_STOP := 600
-
 .PHONY: logic-build logic-test
 
 logic-build: $(LOGIC_VVP) $(LOGIC_TB_VVP)
@@ -30,7 +26,8 @@ logic-test: logic-build
 	if [ $$status -ne 0 ]; then echo "trim_ctrl_tb: vvp exited with $$status"; exit 1; fi; \
 	grep -q '^failures = 0$$' build/trim_ctrl_tb.log || { echo "trim_ctrl_tb: no clean failure count"; exit 1; }; \
 	grep -q '^unknown_outputs = 0$$' build/trim_ctrl_tb.log || { echo "trim_ctrl_tb: no clean unknown count"; exit 1; }
-	@status=0; timeout $(LOGIC_NGSPICE_STOP) ngspice -b $(LOGIC_COSIM_DECK) > build/trim_ctrl_cosim.log 2>&1 || status=$$?; \
+	@test -f $(LOGIC_VVP) || { echo "trim_ctrl_cosim: $(LOGIC_VVP) is missing"; exit 1; }
+	@status=0; ngspice -b $(LOGIC_COSIM_DECK) > build/trim_ctrl_cosim.log 2>&1 || status=$$?; \
 	grep -E '^(FAIL|trim_code|load_code|failures)' build/trim_ctrl_cosim.log; \
 	if [ $$status -ne 0 ]; then echo "trim_ctrl_cosim: ngspice exited with $$status"; exit 1; fi; \
 	grep -q '^failures = 0$$' build/trim_ctrl_cosim.log || { echo "trim_ctrl_cosim: no clean failure count"; exit 1; }

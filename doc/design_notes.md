@@ -30,9 +30,30 @@ In the first whole-circuit run the trim ended 3 to 5 mV off. The amplifier had p
 
 After the bypass capacitors were added, the open-loop response peaked near 60 MHz and the 1 V step took 350 ns to settle with 0.3 pF loads. The inner Miller capacitor went from 0.5 to 1.15 pF, and both loads now settle in about 72 ns.
 
-## Common-mode loop margins read from a wound-up phase
+## Loop margins from a reversed current injection
 
-Opening the stage-2 load loop or the output loop leaves the rest of the amplifier with right-half-plane poles, so the phase of the Tian return ratio climbs past 360 degrees before the crossover and 180 plus the phase means nothing. The loop testbenches now take the margin as the angle between T and -1 at the crossover, on the principal phase. Closed-loop stability is shown separately by the power-up in the function testbench and by the common-mode kick in the settle testbench.
+The loop and cmloop testbenches first reported 86 to 96 deg for the differential loop and only 8 deg at ss_cold for the stage-2 load loop. The known-answer runs of the margin measurement (`tests/run_measure.sh`) then failed against ideal two-pole loops: 152 deg where 72.6 was right, and 64 deg where 54.5 was right. The current-injection ratio of Tian's probe had its sign reversed in both testbenches. The current that leaves the injection node towards the plant is the negative of the probe source's branch current, so Ti is -(1 + i)/i for one probe and -(2 + i)/i for the differential pair. With the sign corrected, `signoff sim signoff/adc_driver.toml cmloop loop` at all five corners (schematic) gives 68 to 78 deg for the differential loop and 81 to 110 deg for the three common-mode loops, at 2 pF and at 0.3 pF. The 8 deg figure was an artefact of the probe.
+
+The phase of the opened stage-2 and output loops winds upwards through 360 deg before their crossover. The margin measurement now keeps the sign of a lagging loop, so a crossover beyond -180 deg gives a negative margin, and takes the angle between T and -1 for a phase that has wound upwards. The power-up in the function testbench and the common-mode kick in the settle testbench show the closed loops settle.
+
+## Power-up limit cycle with smaller sense bypass capacitors
+
+While the reversed probe still showed a small stage-2 margin, the 1 pF bypass capacitors were cut to 128 fF and then 242 fF, alone and with the sense resistors at 150, 250 or 350 kOhm or the stage-2 reference at 0.32 V. Every variant powered up at ss_cold into a 6.5 MHz common-mode limit cycle (output common mode from 0.45 to 1.59 V), and with 242 fF the function testbench at ss_cold ended 4.6 mV off with 0.97 mW drawn. The output common mode lifts the amplifier's input common mode, the PMOS pair starves at ss_cold, a collapses and the stage-2 tail goes into triode, and with slow load gates b then swings the output stage, whose sinks the DDA can pull to only twice their nominal current. The 1 pF capacitors make the loads diodes at high frequency and break the cycle, so they stay.
+
+## DC gain short at ff_hot
+
+At ff_hot the open-loop gain is 81.7 dB against 90. The input pair keeps only about 0.28 V of source-drain voltage there (tail node 1.08 V, a at 0.80 V), so its output resistance sets the stage-1 gain, and stage 3 loses gain to the 20 kOhm feedback load. These variants were run with `signoff sim signoff/adc_driver.toml openloop --corner ff_hot` on the schematic:
+
+| Variant | ff_hot | tt | Note |
+|---|---|---|---|
+| pair 192/1.5 um | 86.1 dB | 96.3 dB | |
+| pair 128/1.5 um | 87.1 dB | | response peaks, first 0 dB crossing at 36 MHz |
+| stage 3 1.5 times wider | 84.0 dB | | |
+| pair 192/1.5 um and stage 3 1.5 times wider | 88.4 dB | 98.3 dB | ugb 86 to 91 MHz |
+| the same with stage-2 pair L = 1.5 um | 87.7 dB | | |
+| pair 192/2 um and stage 3 1.5 times wider | 89.7 dB | 100.2 dB | response peaks near 60 to 90 MHz, first crossing 36 MHz at tt |
+
+None reaches 90 dB without a peaking open-loop response, so the committed sizes stay and the row is pending. A cascoded stage-2 pair would add about 5 dB but changes the architecture.
 
 ## Output common mode 30 to 60 mV off 0.9 V
 
