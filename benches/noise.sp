@@ -39,7 +39,7 @@ cl3 toutp 0 2p
 cl4 toutn 0 2p
 
 .control
-* The differential output noise is divided by the noise gain of 2 to refer it to the amplifier input.
+* amplifier alone, referred to its input
 noise v(voutp,voutn) vsp dec 1 100k 100k
 .include $ROOT/benches/measure/input_noise.inc
 

@@ -26,7 +26,6 @@ logic-test: logic-build
 	if [ $$status -ne 0 ]; then echo "trim_ctrl_tb: vvp exited with $$status"; exit 1; fi; \
 	grep -q '^failures = 0$$' build/trim_ctrl_tb.log || { echo "trim_ctrl_tb: no clean failure count"; exit 1; }; \
 	grep -q '^unknown_outputs = 0$$' build/trim_ctrl_tb.log || { echo "trim_ctrl_tb: no clean unknown count"; exit 1; }
-	@test -f $(LOGIC_VVP) || { echo "trim_ctrl_cosim: $(LOGIC_VVP) is missing"; exit 1; }
 	@status=0; ngspice -b $(LOGIC_COSIM_DECK) > build/trim_ctrl_cosim.log 2>&1 || status=$$?; \
 	grep -E '^(FAIL|trim_code|load_code|failures)' build/trim_ctrl_cosim.log; \
 	if [ $$status -ne 0 ]; then echo "trim_ctrl_cosim: ngspice exited with $$status"; exit 1; fi; \

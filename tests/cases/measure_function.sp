@@ -26,6 +26,7 @@ vc0 code0 0 0
 
 .control
 * the worst error in each of the three steps in turn
+set expected = ( 0.5 0.7 0.9 )
 foreach case 1 2 3
   if $case = 2
     alterparam eneg=0.7m
@@ -40,7 +41,6 @@ foreach case 1 2 3
   end
   tran 100n 92u
 .include ../../benches/measure/function.inc
-  set expected = ( 0.5 0.7 0.9 )
   if abs(error_mv-$expected[$case]) < 1e-3
     echo "PASS worst error, case $case"
   else
