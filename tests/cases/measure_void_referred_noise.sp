@@ -1,4 +1,4 @@
-referred noise measurement over a sweep of two frequencies, which must fail
+referred noise measurement after a sweep of two frequencies, which leaves no spectrum and must fail
 
 .options num_threads=1
 vin in 0 dc 0 ac 1
