@@ -3,11 +3,11 @@ PYTHON  ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-include mk/logic.mk
-
 .PHONY: all netlists function measure-test test signoff clean
 
 all: netlists logic-build function
+
+include mk/logic.mk
 
 # generated netlists, remade from their scripts
 netlists: ip/trim_dac.spice
