@@ -3,7 +3,7 @@ PYTHON  ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists function measure-test test signoff clean
+.PHONY: all netlists function measure-test test signoff crossings clean
 
 all: netlists logic-build function
 
@@ -31,6 +31,18 @@ signoff: netlists logic-build
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# each block's shortest testbench at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold ff_low_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := openloop loop cmloop cmerror noise trimspan dac_startup comparator trim_dac function
+
+crossings: netlists logic-build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  echo "== $$bench $$corner (exit $$?)"; grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build

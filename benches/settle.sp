@@ -1,6 +1,7 @@
 adc_driver settling of a 1 V differential output step, and a common-mode kick
 
-.options num_threads=1
+* KLU takes a quarter off the run time of this transient, with the same figures
+.options num_threads=1 klu
 .include $ROOT/ip/amp.spice
 .include $ROOT/ip/adc_driver.spice
 

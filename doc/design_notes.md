@@ -62,3 +62,9 @@ The DDA has about 11 dB of loop gain, because its pairs are degenerated for the 
 ## Latch decisions flipped by the solver
 
 In the comparator's own testbench a 16 mV decision flipped with ngspice's default integration, because the solver stepped across the regeneration. That testbench sets method=gear, trtol=1 and reltol=1e-4.
+
+## Trim DAC reference too slow after power-up
+
+With the function testbench's waits cut from 20 us to 8 us after reset, the pre-trim offset at tt read 1 uV where the settled circuit gives -98 uV. The unit gate node of the trim DAC was still falling 10 us after the supply came up. About 15 pF of unit and reference gates hung on that node, fed by a fifth of the replica's difference current (about 0.6 uA) into ten diode units, so the node slewed for several microseconds and then settled with a time constant near 9 us. `signoff sim signoff/adc_driver.toml dac_startup` (schematic) gave 20.4 to 26.2 us for the DAC current to come within 1 % of its final value, counted from the start of a 2 us supply ramp.
+
+The reference now has forty diode units fed with four fifths of the difference current, which keeps the unit current at gm1 Vx / 800 and cuts the settling to 7.7 to 9.7 us over the five corners. The dac_startup row of the project's own holds it under 12 us, because the function testbench takes the pre-trim offset from 12 us and starts the trim at 14.3 us.
