@@ -3,7 +3,7 @@ PYTHON  ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists function measure-test test signoff crossings clean
+.PHONY: all netlists function measure-test test signoff crossings mismatch clean
 
 all: netlists logic-build function
 
@@ -43,6 +43,12 @@ crossings: netlists logic-build
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
 	  echo "== $$bench $$corner (exit $$?)"; grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# the common-mode error and the function over 20 mismatch samples at ss_cold, outside CI
+mismatch: netlists logic-build
+	@mkdir -p build/crossings
+	signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20 \
+	  | tee build/crossings/mismatch.ss_cold.log
 
 clean:
 	rm -rf build
