@@ -17,7 +17,7 @@ def fet(name, drain, gate, source, bulk, model, width, length, fingers=1, note=N
 
 
 def resistor(name, top, bottom, note=None):
-    text = f"{name} {top} {bottom} vss sky130_fd_pr__res_high_po w=1 l=16"
+    text = f"{name} {top} {bottom} vss sky130_fd_pr__res_high_po w=1.41 l=23.02"
     return text + (f"  $ {note}" if note else "")
 
 
