@@ -28,11 +28,4 @@ XMK2 a2 vcasn c2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9
 
 * trim injects at the cascode sources
 XDAC c1 c2 vcm ibdac d5 d4 d3 d2 d1 d0 search vdd vss trim_dac
-
-* estimated wire loads
-CW1 a1 vss 15f
-CW2 a2 vss 15f
-CW3 tail vss 20f
-CW4 c1 vss 10f
-CW5 c2 vss 10f
 .ends stage1
