@@ -213,15 +213,18 @@ def centroid(counts, rows, columns):
         if key != "dummy":
             left[key] -= 1
     total = {key: max(1, left[key] // 2) for key in counts}
-    for r, c in pairs:
+    last = {key: -1 for key in counts}
+    for step, (r, c) in enumerate(pairs):
         if queue:
             near, far = queue.pop(0)
         else:
             waiting = [key for key in counts if left[key] > 0]
             if not waiting:
                 break
-            near = far = max(waiting, key=lambda key: left[key] / 2 / total[key])
+            # the group furthest behind its share, the least recent one on a tie
+            near = far = max(waiting, key=lambda key: (left[key] / 2 / total[key], -last[key]))
             left[near] -= 2
+            last[near] = step
         grid[r][c], grid[rows - 1 - r][columns - 1 - c] = near, far
     return grid
 

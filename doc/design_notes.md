@@ -62,3 +62,23 @@ The DDA has about 11 dB of loop gain, because its pairs are degenerated for the 
 ## Latch decisions flipped by the solver
 
 In the comparator's own testbench a 16 mV decision flipped with ngspice's default integration, because the solver stepped across the regeneration. That testbench sets method=gear, trtol=1 and reltol=1e-4.
+
+## Divider resistors at a width the kit does not make
+
+The trim DAC's divider used res_high_po at w = 1 um, but the kit makes that resistor only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and only those widths have their own device in Magic's extraction. Each unit is now 1.41 um wide and 23.02 um long, which gives 5.454 kOhm at tt, the same as the old unit of w = 1 um and l = 16 um. The wider unit has twice the area of the old one, so the divider ratio matches better. The 0.69 um width would have halved the area instead.
+
+## DAC dummy units counted by LVS
+
+In the first extraction of the drawn stage, LVS found one pfet_01v8 more than the schematic. The dummy current sources at the ends of each DAC row had their sources and drains on vdd, but their gates are part of the vbp poly strip that runs across the row. A device is dropped as a dummy only when all its terminals sit on one net, so the 14 dummies stayed in the netlist and merged into one extra device in parallel. Each dummy unit now has its source, drain and middle node tied to vbp by li, so gate, source and drain share one net.
+
+## N-wells of neighbouring blocks too close
+
+The first drawing stacked the blocks 2.5 um apart, counted from the inside of each tap ring instead of its outer edge, so the rings were only 1.3 um apart and the n-wells 0.9 um apart (nwell.2a asks for 1.27 um between wells on different nets, such as the vdd well of the DAC and the common well of the replica pair). The gap is now taken from the ring's outer edge, which leaves 2.1 um between wells.
+
+## Local interconnect gaps at the tap ring corners
+
+Each side of a tap ring had its li pulled back 0.08 um at both ends, so the sides met at the corners with a 0.16 um gap (li.3 asks for 0.17 um, or a merged shape). The same happened where a tap strip between rows stopped short of the ring's li. The ring's li is now drawn as four overlapping sides, and every tap strip's li runs into the ring.
+
+## Diffusion too far from the well and substrate taps
+
+Magic's full rules require every p-diffusion to lie within 15 um of an n-tap contact (LU.3), and every n-diffusion within 15 um of a p-tap contact (LU.2). With taps only on the ring, the 21 um source strips of the DAC units and the middle load rows of stage 1 were out of reach, since each row also carries up to 13 um of buses. A tap strip now runs between each pair of rows and joins the ring on both sides, and each DAC row has one more under its switches. The strips are crossed only by the second-metal risers.
