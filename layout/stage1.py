@@ -127,7 +127,7 @@ def gate_head(cell, x, length, edge, down=False):
 
 def orient(pattern, devices):
     """Fingers as (left net, gate, right net, new diffusion), sharing a source or drain where they can."""
-    fingers, current = [], None
+    placed, current = [], None
     for index, key in enumerate(pattern):
         source, gate, drain = devices[key]
         if current in (source, drain):
@@ -139,9 +139,9 @@ def orient(pattern, devices):
                 if drain not in (following[0], following[2]) and source in (following[0], following[2]):
                     left = drain
         right = drain if left == source else source
-        fingers.append((left, gate, right, start))
+        placed.append((left, gate, right, start))
         current = right
-    return fingers
+    return placed
 
 
 def transistor_row(width, length, pattern, devices, pmos, lvt=False):
@@ -201,8 +201,8 @@ def centroid(counts, rows, columns):
     slots = sorted(((r, c) for r in range(rows) for c in range(columns)),
                    key=lambda s: ((s[0] - centre_row) ** 2 + (s[1] - centre_column) ** 2, s))
     pairs = [s for s in slots if (s[0], s[1]) < (rows - 1 - s[0], columns - 1 - s[1])]
-    if rows * columns % 2:
-        odd = next(key for key in counts if left[key] % 2)
+    odd = next((key for key in counts if left[key] % 2), None)
+    if rows * columns % 2 and odd:
         grid[rows // 2][columns // 2] = odd
         left[odd] -= 1
     singles = [key for key in counts if left[key] % 2]
@@ -234,7 +234,8 @@ def dac_unit_row(keys, units):
     cell = new_cell()
     source_width, _, source_length = DAC["unit_source"]
     switch_width, _, switch_length = DAC["unit_switch"]
-    pitch = 2.75
+    strip = 3 * SD + 2 * switch_length
+    pitch = strip + 0.4
     first = 2.5
     end = first + pitch * len(keys)
     bottom, gate_bottom = 1.6, 1.6 + SD
@@ -254,7 +255,8 @@ def dac_unit_row(keys, units):
 
     for index, key in enumerate(keys):
         x = first + index * pitch
-        a, b = x + 0.275, x + 1.175
+        # source strips above the switch's outa and middle node
+        a, b = x + SD / 2, x + 1.5 * SD + switch_length
         for centre in (a, b):
             rect(cell, "diff", centre - source_width / 2, bottom, centre + source_width / 2, gate_top + SD)
             contact_column(cell, centre, bottom, gate_bottom, metal=False)
@@ -267,18 +269,18 @@ def dac_unit_row(keys, units):
         if key == "dummy":
             # every terminal on vbp, so that the pair is a shorted dummy
             rect(cell, "li", a - 0.085, 1.685, b + 0.085, 2.015)
-            rect(cell, "li", x + 0.64, 1.685, x + 0.81, top_contact)
+            rect(cell, "li", (a + b) / 2 - 0.085, 1.685, (a + b) / 2 + 0.085, top_contact)
             continue
         rect(cell, "mcon", a - 0.085, 1.765, a + 0.085, 1.935)
         if key == "reference":
             continue
         outa, outb, sela, selb = units[key]
-        rect(cell, "diff", x, 0, x + 2 * SD + 2 * switch_length + SD, switch_width)
+        rect(cell, "diff", x, 0, x + strip, switch_width)
         for gate_x, net in ((x + SD, sela), (x + 2 * SD + switch_length, selb)):
             rect(cell, "poly", gate_x, -0.17, gate_x + switch_length, switch_width + 0.13)
             centre = gate_x + switch_length / 2
             down.append((centre, gate_head(cell, centre, switch_length, 0, down=True), net))
-        for centre, net in ((a, outa), (x + 2.075, outb)):
+        for centre, net in ((a, outa), (x + strip - SD / 2, outb)):
             down.append((centre, contact_column(cell, centre, 0, switch_width), net))
         contact_column(cell, b, 0, switch_width, metal=False)
         rect(cell, "li", b - 0.085, 0.1, b + 0.085, 1.935)
@@ -447,14 +449,15 @@ taps = (["vcm"] + [f"top_{i}" for i in range(1, DIVIDER["top"])] + ["gate_a"]
         + [f"mid_{i}" for i in range(1, DIVIDER["mid"])] + ["gate_b"]
         + [f"bot_{i}" for i in range(1, DIVIDER["bottom"])] + ["vss"])
 
-# rows, grouped by well
+# rows, grouped by well; mirrors share a row, so they must share finger width and length
+assert STAGE1["tail"][::2] == STAGE1["tail_diode"][::2] and STAGE1["load"][::2] == STAGE1["load_diode"][::2]
 tail_fingers, diode_fingers = fingers("tail"), fingers("tail_diode")
 tail_rows = [group(STAGE1, "tail", ["tail"] * (tail_fingers // 2) + ["tail_diode"] * diode_fingers
                    + ["tail"] * (tail_fingers - tail_fingers // 2), core, True, "vdd")]
 pair_rows = [group(STAGE1, "pair", keys, core, True, "tail", lvt=True)
              for keys in abba("pair_a", "pair_b", fingers("pair"), unit=2, rows=2)]
 load_grid = centroid({"load_diode": fingers("load_diode"), "load_a": fingers("load"), "load_b": fingers("load")},
-                     3, (fingers("load_diode") + 2 * fingers("load")) // 3)
+                     3, -(-(fingers("load_diode") + 2 * fingers("load")) // 3))
 core_n_rows = ([group(STAGE1, "load", keys, core, False, "vss") for keys in load_grid]
                + [group(STAGE1, "load_cm", keys, core, False, "vss") for keys in abba("cm_a", "cm_b", fingers("load_cm"))]
                + [group(STAGE1, "cascode", keys, core, False, "vss")
