@@ -2,7 +2,7 @@
 
 The adc_driver is a trimmed, fully differential driver for the 12-bit SAR ADC of a 1.8 V microcontroller, built on SKY130 (sky130A). It drives the SAR's 2 pF sampling capacitors at a gain of -1, from a source common mode of 0.6 V to an output common mode of 0.9 V. The amplifier has three stages with reversed nested Miller compensation (RNMC) and a common-mode definition in every stage. A 6-bit current DAC trims the input offset, and a SystemVerilog controller runs the production trim as a binary search on the output sign through an auto-zeroed comparator.
 
-Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, except `ip/trim_dac.spice`, which `ip/trim_dac.py` types out. The figures below come from the schematic. The first stage is not drawn yet.
+Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, except `ip/trim_dac.spice`, which `ip/trim_dac.py` types out. The figures below come from the schematic. The first stage and its trim DAC are drawn by `layout/stage1.py` (`make layout`), and `signoff run signoff/stage1.toml` checks the drawing (DRC, LVS and extraction).
 
 ## Block diagram
 
