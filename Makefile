@@ -1,9 +1,10 @@
 # urban-hush: adc_driver build and sign-off
 PYTHON  ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists function measure-test test signoff crossings mismatch clean
+.PHONY: all netlists layout function measure-test test signoff crossings mismatch clean
 
 all: netlists logic-build function
 
@@ -15,8 +16,14 @@ netlists: ip/trim_dac.spice
 ip/trim_dac.spice: ip/trim_dac.py
 	$(PYTHON) ip/trim_dac.py
 
+# drawn first stage, needs the klayout module
+layout: build/layout/stage1.gds
+
+build/layout/stage1.gds: layout/stage1.py
+	$(PYTHON_EXE) layout/stage1.py
+
 # whole circuit at the typical corner, nominal devices
-function: netlists logic-build
+function: netlists logic-build layout
 	signoff sim signoff/adc_driver.toml function --corner tt --samples 0
 
 # known-answer runs of the bench measurements
@@ -26,7 +33,7 @@ measure-test:
 # everything from source, the controller and measurement tests, then sign-off on every configuration
 test: netlists logic-test measure-test signoff
 
-signoff: netlists logic-build
+signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -36,7 +43,7 @@ signoff: netlists logic-build
 CROSSING_CORNERS := ss_cold ff_low_hot ss_rc_low ff_rc_high
 CROSSING_BENCHES := openloop loop cmloop cmerror noise trimspan dac_startup comparator trim_dac function
 
-crossings: netlists logic-build
+crossings: netlists logic-build layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
@@ -45,7 +52,7 @@ crossings: netlists logic-build
 	done; done
 
 # the common-mode error and the function over 20 mismatch samples at ss_cold, outside CI
-mismatch: netlists logic-build
+mismatch: netlists logic-build layout
 	@mkdir -p build/crossings
 	signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20 \
 	  | tee build/crossings/mismatch.ss_cold.log
