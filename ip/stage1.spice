@@ -7,16 +7,16 @@ XMTD ibt1 ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=
 XMT tail ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=37.1 as=37.1 pd=137.3 ps=137.3
 
 * input pair, well on the tail: gm/Id near 14 at 32 uA, L = 1 um for its output resistance, area for offset and flicker noise
-XM1 a1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=37.1 as=37.1 pd=146.6 ps=146.6
-XM2 a2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=37.1 as=37.1 pd=146.6 ps=146.6
+XM1 a1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=128 l=1.5 nf=32 ad=37.1 as=37.1 pd=146.6 ps=146.6
+XM2 a2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=128 l=1.5 nf=32 ad=37.1 as=37.1 pd=146.6 ps=146.6
 
 * load bias diode, 28 uA from the leg, a copy of a load so the two match exactly
-XMLD ibl1 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=10 nf=7 ad=4.06 as=4.06 pd=18.1 ps=18.1
+XMLD ibl1 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 nf=14 ad=8.12 as=8.12 pd=36.12 ps=36.12
 
 * loads: fixed part 28 uA
 * L = 10 um and Vov near 0.3 V keep both their flicker and their thermal noise low against gm1.
-XMB1 c1 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=10 nf=7 ad=4.06 as=4.06 pd=18.1 ps=18.1
-XMB2 c2 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=10 nf=7 ad=4.06 as=4.06 pd=18.1 ps=18.1
+XMB1 c1 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 nf=14 ad=8.12 as=8.12 pd=36.12 ps=36.12
+XMB2 c2 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 nf=14 ad=8.12 as=8.12 pd=36.12 ps=36.12
 
 * common-mode part, about 6 uA, small so the stage-1 loop sees little gate capacitance
 XMC1 c1 vcmfb1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
