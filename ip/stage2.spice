@@ -3,16 +3,16 @@
 
 * junctions: ad = as = 0.29 W, pd = ps = W + 0.58 nf
 * tail, 300 uA: 15 to 1 off the 20 uA leg, wide for a Vdsat near 0.08 V under s2 = 0.28 V
-XMTD ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
-XMT s2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=60 ad=69.6 as=69.6 pd=274.8 ps=274.8
+XMTD ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=27.48 ps=27.48
+XMT s2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 nf=90 ad=104.4 as=104.4 pd=412.2 ps=412.2
 
 * pair, 150 uA a side: gm2 near 2 mS for RNMC damping, wide for a low Vgs that leaves stage 1 its drain voltage
 XM1 b1 a1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
 XM2 b2 a2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
 
 * loads, 150 uA: diodes for common mode, the stage-3 devices mirror them
-XMP1 b1 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 nf=28 ad=40.6 as=40.6 pd=156.2 ps=156.2
-XMP2 b2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 nf=28 ad=40.6 as=40.6 pd=156.2 ps=156.2
+XMP1 b1 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=210 l=1 nf=42 ad=60.9 as=60.9 pd=234.4 ps=234.4
+XMP2 b2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=210 l=1 nf=42 ad=60.9 as=60.9 pd=234.4 ps=234.4
 
 * common-mode sense, 500 kOhm a side
 * The 1 pF bypass capacitors let the load gates follow b within a few ns. Without them the gates
