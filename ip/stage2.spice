@@ -11,8 +11,8 @@ XM1 b1 a1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=48 ad=69.6 as=69.6 pd=
 XM2 b2 a2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
 
 * loads, 150 uA: diodes for common mode, the stage-3 devices mirror them
-XMP1 b1 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=210 l=1 nf=42 ad=60.9 as=60.9 pd=234.4 ps=234.4
-XMP2 b2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=210 l=1 nf=42 ad=60.9 as=60.9 pd=234.4 ps=234.4
+XMP1 b1 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 nf=60 ad=87 as=87 pd=334.8 ps=334.8
+XMP2 b2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 nf=60 ad=87 as=87 pd=334.8 ps=334.8
 
 * common-mode sense, 500 kOhm a side
 * The 1 pF bypass capacitors let the load gates follow b within a few ns. Without them the gates
