@@ -7,8 +7,8 @@ XMTD ibt1 ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=
 XMT tail ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=37.1 as=37.1 pd=137.3 ps=137.3
 
 * input pair, well on the tail: gm/Id near 14 at 32 uA, L = 1 um for its output resistance, area for offset and flicker noise
-XM1 a1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=128 l=1.5 nf=32 ad=37.1 as=37.1 pd=146.6 ps=146.6
-XM2 a2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=128 l=1.5 nf=32 ad=37.1 as=37.1 pd=146.6 ps=146.6
+XM1 a1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+XM2 a2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
 * load bias diode, 28 uA from the leg, a copy of a load so the two match exactly
 XMLD ibl1 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 nf=14 ad=8.12 as=8.12 pd=36.12 ps=36.12

@@ -58,9 +58,9 @@ emit(fet("xbias", "ib", "ib", "vdd", "vdd", "pfet_01v8", 16, 4, note="long for t
 emit(fet("xtail", "common", "ib", "vdd", "vdd", "pfet_01v8", 16, 4))
 emit("")
 emit("* 1/16 replica of the input pair, two of its 4 um fingers a side")
-emit(fet("xreplica_a", "drain_a", "gate_a", "common", "common", "pfet_01v8_lvt", 8, 1.5, fingers=2,
+emit(fet("xreplica_a", "drain_a", "gate_a", "common", "common", "pfet_01v8_lvt", 10, 2, fingers=2,
          note="1 uA a finger, as in the input pair"))
-emit(fet("xreplica_b", "drain_b", "gate_b", "common", "common", "pfet_01v8_lvt", 8, 1.5, fingers=2))
+emit(fet("xreplica_b", "drain_b", "gate_b", "common", "common", "pfet_01v8_lvt", 10, 2, fingers=2))
 emit("")
 
 emit("* difference current")
