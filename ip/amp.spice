@@ -11,14 +11,14 @@ XCM3 voutp voutn vcm vcmfb3 ibda vdd vss cmfb_dda
 XCM1 s2 vs2ref vcmfb1 ibot vdd vss cmfb_ota
 
 * outer Miller, a to the output that is inverted from it
-XCM1P a1 z1p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM1N a2 z1n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM1P a1 z1p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM1N a2 z1n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * inner Miller across stage 2, 1.15 pF: damps the stage-2 and output pole pair with the load at 2 pF or 0.3 pF
-XCM2P a1 z2p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCM2N a2 z2n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XRZ1P z1p voutp vss sky130_fd_pr__res_high_po w=5.73 l=25.4
-XRZ1N z1n voutn vss sky130_fd_pr__res_high_po w=5.73 l=25.4
-XRZ2P z2p b1 vss sky130_fd_pr__res_high_po w=5.73 l=13
-XRZ2N z2n b2 vss sky130_fd_pr__res_high_po w=5.73 l=13
+XCM2P a1 z2p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCM2N a2 z2n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRZ1P z1p voutp vss sky130_fd_pr__res_high_po w=5.73 l=40
+XRZ1N z1n voutn vss sky130_fd_pr__res_high_po w=5.73 l=40
+XRZ2P z2p b1 vss sky130_fd_pr__res_high_po w=5.73 l=20
+XRZ2N z2n b2 vss sky130_fd_pr__res_high_po w=5.73 l=20
 .ends amp
