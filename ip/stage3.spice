@@ -3,8 +3,8 @@
 
 * junctions: ad = as = 0.29 W, pd = ps = W + 0.58 nf
 * drivers, 170 uA: copies of the stage-2 loads, with more drain voltage
-XMP1 voutp b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 nf=40 ad=58 as=58 pd=223.2 ps=223.2
-XMP2 voutn b1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 nf=40 ad=58 as=58 pd=223.2 ps=223.2
+XMP1 voutp b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=1.5 nf=46 ad=66.7 as=66.7 pd=256.7 ps=256.7
+XMP2 voutn b1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=1.5 nf=46 ad=66.7 as=66.7 pd=256.7 ps=256.7
 
 * sinks, 155 uA with 15 uA leaving through the feedback network
 XMN1 voutp vcmfb3 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=24 ad=27.8 as=27.8 pd=109.9 ps=109.9
