@@ -15,8 +15,8 @@ XCM1P a1 z1p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCM1N a2 z1n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * inner Miller across stage 2, 1.15 pF: damps the stage-2 and output pole pair with the load at 2 pF or 0.3 pF
-XCM2P a1 z2p sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-XCM2N a2 z2n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XCM2P a1 z2p sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCM2N a2 z2n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 XRZ1P z1p voutp vss sky130_fd_pr__res_high_po w=5.73 l=40
 XRZ1N z1n voutn vss sky130_fd_pr__res_high_po w=5.73 l=40
 XRZ2P z2p b1 vss sky130_fd_pr__res_high_po w=5.73 l=20

@@ -32,7 +32,7 @@ XRF nfloor vss vss sky130_fd_pr__res_high_po w=1 l=138
 * stage-2 common-source reference, 4 uA into 70 kOhm
 * At 0.28 V the stage-2 tail stays saturated through the common-mode swings of a at power-up.
 XMPS2 vs2ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
-XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1 l=153
+XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1 l=185
 
 * estimated wire loads
 CW1 vcasn vss 20f

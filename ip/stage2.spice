@@ -20,8 +20,8 @@ XMP2 b2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 nf=60 ad=87 as=87 pd=
 * common-mode relaxation oscillation at power-up.
 XR1 b1 g2sense vss sky130_fd_pr__res_high_po w=0.35 l=500
 XR2 b2 g2sense vss sky130_fd_pr__res_high_po w=0.35 l=500
-XC1 b1 g2sense sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2 b2 g2sense sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC1 b1 g2sense sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XC2 b2 g2sense sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * estimated wire loads
 CW1 b1 vss 15f
