@@ -29,8 +29,9 @@ XMPCS vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=2
 XMNCS vcasn vcasn nfloor vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=3.08 ps=3.08
 XRF nfloor vss vss sky130_fd_pr__res_high_po w=1 l=138
 
-* stage-2 common-source reference, 4 uA into 70 kOhm
-* At 0.28 V the stage-2 tail stays saturated through the common-mode swings of a at power-up.
+* stage-2 common-source reference, 4 uA into 60 kOhm
+* At 0.24 V the stage-2 tail stays saturated through the common-mode swings of a at power-up,
+* while a stays low enough to leave the input pair its drain voltage at ff_hot.
 XMPS2 vs2ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
 XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1 l=185
 

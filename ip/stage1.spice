@@ -6,7 +6,9 @@
 XMTD ibt1 ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 XMT tail ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=37.1 as=37.1 pd=137.3 ps=137.3
 
-* input pair, well on the tail: gm/Id near 14 at 32 uA, L = 1 um for its output resistance, area for offset and flicker noise
+* input pair, well on the tail: gm/Id near 12 at 32 uA
+* L = 2 um keeps its output resistance with the 0.39 V of drain voltage left at ff_hot. Its gate
+* capacitance loads the feedback node and costs loop phase margin, so the area stays near 320 um2.
 XM1 a1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 XM2 a2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
@@ -14,7 +16,7 @@ XM2 a2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=46.4 as=46.4
 XMLD ibl1 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 nf=14 ad=8.12 as=8.12 pd=36.12 ps=36.12
 
 * loads: fixed part 28 uA
-* L = 10 um and Vov near 0.3 V keep both their flicker and their thermal noise low against gm1.
+* L = 20 um and Vov near 0.35 V keep both their flicker and their thermal noise low against gm1.
 XMB1 c1 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 nf=14 ad=8.12 as=8.12 pd=36.12 ps=36.12
 XMB2 c2 ibl1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 nf=14 ad=8.12 as=8.12 pd=36.12 ps=36.12
 

@@ -2,7 +2,7 @@
 .subckt stage3 b1 b2 voutp voutn vcmfb3 vdd vss
 
 * junctions: ad = as = 0.29 W, pd = ps = W + 0.58 nf
-* drivers, 170 uA: copies of the stage-2 loads, with more drain voltage
+* drivers, 150 uA: 230/300 copies of the stage-2 loads, with more drain voltage
 XMP1 voutp b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=1.5 nf=46 ad=66.7 as=66.7 pd=256.7 ps=256.7
 XMP2 voutn b1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=1.5 nf=46 ad=66.7 as=66.7 pd=256.7 ps=256.7
 

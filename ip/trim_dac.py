@@ -57,7 +57,7 @@ emit("* replica tail, 4 uA from ib")
 emit(fet("xbias", "ib", "ib", "vdd", "vdd", "pfet_01v8", 16, 4, note="long for the 0.3 V left to the tail at ss cold"))
 emit(fet("xtail", "common", "ib", "vdd", "vdd", "pfet_01v8", 16, 4))
 emit("")
-emit("* 1/16 replica of the input pair, two of its 4 um fingers a side")
+emit("* 1/16 replica of the input pair, two of its 5 um fingers a side")
 emit(fet("xreplica_a", "drain_a", "gate_a", "common", "common", "pfet_01v8_lvt", 10, 2, fingers=2,
          note="1 uA a finger, as in the input pair"))
 emit(fet("xreplica_b", "drain_b", "gate_b", "common", "common", "pfet_01v8_lvt", 10, 2, fingers=2))

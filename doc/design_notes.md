@@ -42,7 +42,7 @@ While the reversed probe still showed a small stage-2 margin, the 1 pF bypass ca
 
 ## DC gain short at ff_hot
 
-At ff_hot the open-loop gain is 81.7 dB against 90. The input pair keeps only about 0.28 V of source-drain voltage there (tail node 1.08 V, a at 0.80 V), so its output resistance sets the stage-1 gain, and stage 3 loses gain to the 20 kOhm feedback load. These variants were run with `signoff sim signoff/adc_driver.toml openloop --corner ff_hot` on the schematic:
+At ff_hot the open-loop gain was 81.7 dB against 90, with 90.3 to 94.2 dB at the other corners. Stage 1 gave only 26.4 dB there (33.6 dB at tt), because the input pair kept 0.28 V of source-drain voltage (tail node 1.08 V, a at 0.80 V), where a pfet_01v8_lvt at L = 1 um has an intrinsic gain near 21. The first variants kept these levels and only resized:
 
 | Variant | ff_hot | tt | Note |
 |---|---|---|---|
@@ -53,7 +53,43 @@ At ff_hot the open-loop gain is 81.7 dB against 90. The input pair keeps only ab
 | the same with stage-2 pair L = 1.5 um | 87.7 dB | | |
 | pair 192/2 um and stage 3 1.5 times wider | 89.7 dB | 100.2 dB | response peaks near 60 to 90 MHz, first crossing 36 MHz at tt |
 
-None reaches 90 dB without a peaking open-loop response, so the committed sizes stay and the row is pending. A cascoded stage-2 pair would add about 5 dB but changes the architecture.
+The level of a is the stage-2 common source plus the Vgs of the stage-2 pair (0.50 to 0.62 V with its body effect), so the cascodes do not set it. They hold 0.29 to 0.38 V where 0.15 V would do, but that spare cannot go to the pair. A lower cascode gate only lowers c, and at ff_hot the fixed load already sits at the edge of triode (c at 0.41 V against a Vdsat of 0.42 V), so vcasn stays as it was. We lowered a from the stage-2 side instead and took the rest from longer devices. The stage-2 reference went from 0.28 to 0.24 V, which moves a down by 0.04 to 0.05 V. Going further to 0.20 V gains another 0.05 V, but it leaves the stage-2 tail only 0.1 V above its Vdsat at ff_cold, and the power-up depends on that tail staying saturated, so we kept 0.24 V. Note that at ff_hot the stage-2 common source sits 20 to 40 mV above its reference, because the PMOS pair of the stage-1 common-mode OTA runs in triode there, which also holds a up.
+
+The steps below were run with `signoff sim signoff/adc_driver.toml openloop --corner NAME` on the schematic (gain at ff_hot, lowest gain of the other four corners):
+
+| Step | ff_hot | Others from | Note |
+|---|---|---|---|
+| stage-2 reference 0.20 V, pair 128/2 um | 92.0 dB | 99.3 dB | clean 0 dB crossing at 24 MHz at ss_hot, noise 16.4 nV/rtHz |
+| pair 256/2 um | 94.1 dB | 99.9 dB | loop margin 49 deg at tt, gate capacitance on the feedback node |
+| pair 128/1.5 um, loads 28/20 um | 91.2 dB | 97.8 dB (tt only) | noise 14.4 nV/rtHz at ss_hot |
+| stage-2 tail 380 uA | 89.6 dB | 96.7 dB | a rose with the stage-2 Vgs |
+| stage-2 loads 300/1.5 um, stage-3 drivers 200/1.5 um | 91.8 dB | 99.3 dB | |
+| pair 160/2 um | 94.2 dB | 101.5 dB | loop margin 53 deg at ff_cold, see the pole pair entry |
+| stage-3 drivers 230/1.5 um, stage-2 reference 0.24 V, 2.9 pF sense bypass, new compensation | 94.9 dB | 102.1 dB | committed |
+
+Stage 1 now gives 36.6 dB at ff_hot and 40.9 to 43.2 dB elsewhere, stage 2 34.6 to 35.6 dB and stage 3 23.7 to 26.8 dB. The committed sizes are a pfet_01v8_lvt pair of 160/2 um (32 fingers of 5 um, with the DAC replica at 10/2 um), fixed loads of 28/20 um, stage-2 loads of 300/1.5 um on a 380 uA tail and stage-3 drivers of 230/1.5 um. These figures are from the schematic with the commands named in the tables:
+
+| Corner | Gain | First 0 dB crossing | Loop margin, 2 pF and 0.3 pF | Tail | a | c | s2 | vcasn |
+|---|---|---|---|---|---|---|---|---|
+| tt | 102.7 dB | 53.0 MHz | 71.5 to 78.0 deg | 1.309 V | 0.775 V | 0.449 V | 0.213 V | 1.275 V |
+| ss_cold | 105.3 dB | 70.5 MHz | 80.0 to 86.2 deg | 1.495 V | 0.847 V | 0.476 V | 0.220 V | 1.354 V |
+| ss_hot | 102.1 dB | 48.8 MHz | 75.5 to 81.2 deg | 1.300 V | 0.805 V | 0.517 V | 0.244 V | 1.352 V |
+| ff_cold | 103.1 dB | 61.7 MHz | 67.1 to 74.7 deg | 1.335 V | 0.756 V | 0.377 V | 0.184 V | 1.205 V |
+| ff_hot | 94.9 dB | 45.8 MHz | 65.1 to 72.2 deg | 1.140 V | 0.752 V | 0.408 V | 0.240 V | 1.187 V |
+
+The gain comes from `signoff sim signoff/adc_driver.toml openloop --corner NAME` and the margin from the loop testbench run the same way. The crossing corners of the crossings configuration give 94.3 dB (ff_low_hot), 103.7 dB (ss_rc_low) and 96.7 dB (ff_rc_high) with `signoff sim benches/crossings/crossings.toml openloop --corner NAME`. The first 0 dB crossing lies where the well-damped pole pair flattens the response, with the phase at -172 to -185 deg there. The dominant-pole product gm1/Cm1 alone is 21 to 28 MHz over the corners.
+
+## Loop margin lost to the input pair's gate capacitance
+
+With the pair at 256/2 um the differential loop kept only 49 to 54 deg at tt and ss_hot (`signoff sim signoff/adc_driver.toml loop`, schematic), against 70 to 76 deg with 128/1 um and the same compensation. The pair's gate capacitance loads the feedback node, and the Cf of the feedback network (about 0.22 pF) cancels only part of it, so the feedback factor falls ahead of the crossover. Each further 128 um2 of gate cost about 5 deg at a 13 MHz crossover. The pair is now 160/2 um (320 um2 of gate) and the nulling resistors below recover the margin. A Cf matched to the larger gate capacitance would give back a few more degrees.
+
+## Lightly damped pole pair near 70 MHz
+
+Once stage 2 drew 380 uA and the stage-2 loads and stage-3 drivers grew, the open-loop gain ran flat from 35 to 65 MHz before it fell, and the differential loop at ff_cold kept 52 to 61 deg with only 5 to 7 dB of gain margin (`signoff sim signoff/adc_driver.toml loop --corner ff_cold`, schematic). The stage-2 and output pole pair sat near 70 MHz with a damping factor near 0.4. It is set mostly by the capacitance at b (the sense bypass and the stage-3 gates) and at a (the stage-2 gates), and raising gm2 by 30 % moved it by only 10 %. Resistors in series with Cm1 (2.3 kOhm) and Cm2 (1.2 kOhm) now put zeros at 28 and 51 MHz ahead of the pair, and Cm1 and Cm2 went to 2.5 and 2.6 pF. The loop keeps 65 to 86 deg at both loads and about 10 dB of gain margin, and the open-loop gain falls through 0 dB without rising anywhere. A larger Cm1 resistor or a smaller Cm2 buys a few more degrees but makes the open-loop gain rise again before its crossing (by 0.1 to 3.7 dB in the variants tried).
+
+## Power-up limit cycle with larger stage-2 loads
+
+With the stage-2 loads at 210/1 um on a 380 uA tail, the amplifier powered up at ss_cold into the common-mode limit cycle of the earlier entries (output common mode from 0.51 to 1.63 V), and the function testbench at ss_cold (`signoff sim signoff/adc_driver.toml function --corner ss_cold --samples 0`, schematic) did not finish. A hand run of the loop testbench's deck with its supply ramped in 5 us, closed loop, showed the cycle within 20 us. The 1 pF bypass capacitors had become small against the larger load gates, so the gates lagged b again. Raising the stage-2 reference back to 0.28 V did not help. With 300/1.5 um loads, a 1.9 pF bypass settled with 200/1.5 um stage-3 drivers but not with 230/1.5 um ones. The bypass is now 2.9 pF, the same power-up run settles at all five corners, and the function testbench passes at tt, ss_cold and ff_hot.
 
 ## Output common mode 30 to 60 mV off 0.9 V
 
