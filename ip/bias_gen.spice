@@ -20,7 +20,7 @@ XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=22.9
 
 * PMOS legs sourcing into the consumers' NMOS diodes
 XMPL1 ibl1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.2 as=16.2 pd=64.1 ps=64.1
-XMP2 ib2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=45.8 ps=45.8
+XMP2 ib2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.2 as=16.2 pd=64.1 ps=64.1
 XMPDA ibda vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=13.74 ps=13.74
 
 * cascode gate: diode riding a floor resistor
@@ -29,10 +29,11 @@ XMPCS vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=2
 XMNCS vcasn vcasn nfloor vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=3.08 ps=3.08
 XRF nfloor vss vss sky130_fd_pr__res_high_po w=1 l=138
 
-* stage-2 common-source reference, 4 uA into 70 kOhm
-* At 0.28 V the stage-2 tail stays saturated through the common-mode swings of a at power-up.
+* stage-2 common-source reference, 4 uA into 60 kOhm
+* At 0.24 V the stage-2 tail stays saturated through the common-mode swings of a at power-up,
+* while a stays low enough to leave the input pair its drain voltage at ff_hot.
 XMPS2 vs2ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
-XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1 l=215
+XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1 l=185
 
 * estimated wire loads
 CW1 vcasn vss 20f
