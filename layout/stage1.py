@@ -8,9 +8,9 @@ import klayout.db as db
 STAGE1 = {
     "tail": (8, 16, 1),
     "tail_diode": (8, 2, 1),
-    "pair": (4, 32, 1),
-    "load_diode": (2, 7, 10),
-    "load": (2, 7, 10),
+    "pair": (5, 32, 2),
+    "load_diode": (2, 14, 20),
+    "load": (2, 14, 20),
     "load_cm": (3, 1, 10),
     "cascode": (4, 2, 0.5),
 }
@@ -22,7 +22,7 @@ DAC = {
     "inverter_p": (0.84, 1, 0.15),
     "inverter_n": (0.42, 1, 0.15),
     "replica_tail": (16, 1, 4),
-    "replica": (4, 2, 1),
+    "replica": (5, 2, 2),
     "replica_load": (2, 1, 8),
 }
 DIVIDER = {"width": 1.41, "length": 23.02, "top": 6, "mid": 6, "bottom": 42}
@@ -31,6 +31,7 @@ REFERENCE_UNITS = 40
 DIFFERENCE_UNITS = 5
 OUTPUT_UNITS = 4
 DAC_ROWS = 3
+LOAD_ROWS = 6
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -458,7 +459,7 @@ tail_rows = [group(STAGE1, "tail", ["tail"] * (tail_fingers // 2) + ["tail_diode
 pair_rows = [group(STAGE1, "pair", keys, core, True, "tail", lvt=True)
              for keys in abba("pair_a", "pair_b", fingers("pair"), unit=2, rows=2)]
 load_grid = centroid({"load_diode": fingers("load_diode"), "load_a": fingers("load"), "load_b": fingers("load")},
-                     3, -(-(fingers("load_diode") + 2 * fingers("load")) // 3))
+                     LOAD_ROWS, -(-(fingers("load_diode") + 2 * fingers("load")) // LOAD_ROWS))
 core_n_rows = ([group(STAGE1, "load", keys, core, False, "vss") for keys in load_grid]
                + [group(STAGE1, "load_cm", keys, core, False, "vss") for keys in abba("cm_a", "cm_b", fingers("load_cm"))]
                + [group(STAGE1, "cascode", keys, core, False, "vss")
