@@ -81,3 +81,35 @@ Each fault below was shown with a failing case. The last column names the test o
      - load is a synchronised level: code_in held stable, load high for at least 3 cycles of a running clk.
        load is ignored while busy. This is written in the controller and the datasheet.
      - Icarus test ``tests/trim_ctrl_tb.sv`` (restore after reset, load while busy) and the d_cosim deck.
+   * - C1
+     - The input pair ran out of drain voltage at ff_hot. Stage 1 gave 26.4 dB there against 33.6 dB at tt, and
+       the open-loop gain fell to 81.7 dB. The level of a is the stage-2 common source plus the stage-2 Vgs, so
+       the spare voltage on the load cascodes could not reach the pair.
+     - high
+     - The stage-2 common-source reference went from 0.28 to 0.24 V, the pair to 160/2 um and the fixed loads
+       to 28/20 um. Longer stage-2 loads and stage-3 drivers, a 380 uA stage-2 tail and nulling resistors with
+       Cm1 and Cm2 keep the loop damped. The gain is 94.6 dB at ff_hot and 101 to 105 dB elsewhere.
+     - openloop bench (gain_db) at every corner with the drawn first stage, and at the crossings
+       (``make crossings``).
+   * - C2
+     - The output common-mode loop had about 11 dB of gain, so the output common mode sat up to 50 mV below vcm
+       and rose by tens of mV, over 100 mV at ss_cold, with a 1 V differential output.
+     - high
+     - CM2_FIX
+     - cmerror bench, a row of the project's own (at most 10 mV from -1 V to +1 V differential output with vcm
+       at 0.85, 0.90 and 0.95 V) at every corner, cmloop bench for the loop margins.
+   * - C3
+     - ``make`` only built the controller, because the controller's rules were included above ``all`` and their
+       first target became the default goal.
+     - medium
+     - The controller's rules are included after ``all``, so ``make`` builds the controller and the drawn first
+       stage and runs the function bench at typical.
+     - ``make`` on a clean clone.
+   * - C4
+     - CI took 24.8 and 10.6 minutes on 8 cores with half the specification built, the second with 82 core-minutes,
+       almost all in the 105 function runs.
+     - medium
+     - The function bench waits 12 us instead of 20 us before the pre-trim offset, which needed the faster trim
+       DAC reference, and its transient runs on KLU. Crossings and mismatch sweeps are make targets with their
+       results recorded in the crossings record.
+     - CI_FIX
