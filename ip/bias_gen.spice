@@ -21,7 +21,7 @@ XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=22.9
 * PMOS legs sourcing into the consumers' NMOS diodes
 XMPL1 ibl1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.2 as=16.2 pd=64.1 ps=64.1
 XMP2 ib2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=45.8 ps=45.8
-XMPDA ibda vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=13.74 ps=13.74
+XMPDA ibda vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=22.9 ps=22.9
 
 * cascode gate: diode riding a floor resistor
 * 10 uA at the stage-1 cascode's density, so its source sits near I R = 0.45 V
