@@ -2,6 +2,10 @@
 let t = (tv*ti-1)/(tv+ti+2)
 let mag = db(t)
 let phase = 180*cph(t)/pi
+
+* loop gain at the bottom of the sweep, which stands for dc
+let loop_gain_db = mag[0]
+echo "loop_gain_db = $&loop_gain_db"
 let crossover = -1
 meas ac crossover when mag=0 fall=1
 if crossover < 0

@@ -18,6 +18,11 @@ foreach ratio 0.1 10
   else
     echo "FAIL two-pole loop, impedance ratio $ratio: pm_deg $&pm_deg, expected 51.90"
   end
+  if abs(loop_gain_db-60) < 0.01
+    echo "PASS two-pole loop gain, impedance ratio $ratio"
+  else
+    echo "FAIL two-pole loop gain, impedance ratio $ratio: loop_gain_db $&loop_gain_db, expected 60"
+  end
   destroy $curplot
 end
 
@@ -32,6 +37,11 @@ if abs(pm_deg+52.68) < 0.5
   echo "PASS three-pole loop"
 else
   echo "FAIL three-pole loop: pm_deg $&pm_deg, expected -52.68"
+end
+if abs(loop_gain_db-40) < 0.01
+  echo "PASS three-pole loop gain"
+else
+  echo "FAIL three-pole loop gain: loop_gain_db $&loop_gain_db, expected 40"
 end
 .endc
 .end

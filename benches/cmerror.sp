@@ -1,0 +1,39 @@
+adc_driver output common-mode error over a -1 V to +1 V differential output and vcm from 0.85 to 0.95 V
+
+.options num_threads=1
+.include $ROOT/ip/amp.spice
+.include $ROOT/ip/adc_driver.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibias 0 ibias 10u
+
+* sources around 0.6 V through 50 Ohm
+* vsn mirrors vsp about 0.6 V, so that one dc sweep sets both sides.
+vsp sp 0 0.6
+esn sn mirror sp 0 -1
+vmirror mirror 0 1.2
+rsp sp vinp 50
+rsn sn vinn 50
+
+* driver at mid-code, comparator idle
+vcode d5 0 {vdd}
+XDUT vinp vinn voutp voutn vcm ibias d5 0 0 0 0 0 0 0 0 0 0 cmp vdd 0 adc_driver
+cl1 voutp 0 2p
+cl2 voutn 0 2p
+
+.control
+* The sources swing 1.005 times the output, which makes up for the 50 Ohm in series with Rin,
+* so the output steps from +1 V to -1 V in 0.25 V.
+* Every operating point of the whole driver needs gmin stepping, about a second each, which is why
+* the sweep is kept to nine steps.
+dc vsp 0.0975 1.1025 0.125625 vcm 0.85 0.95 0.05
+let outp = v(voutp)
+let outn = v(voutn)
+let ref = v(vcm)
+.include $ROOT/benches/measure/cm_error.inc
+let points = length(ref)
+echo "points = $&points"
+.endc
+.end

@@ -1,0 +1,14 @@
+output common-mode error measurement with one point short on the negative output, which must fail
+
+.options num_threads=1
+vdummy x 0 1
+rdummy x 0 1
+
+.control
+op
+compose outp values 1.4 0.9 0.4
+compose outn values 0.4 0.9
+compose ref values 0.9 0.9 0.9
+.include ../../benches/measure/cm_error.inc
+.endc
+.end
