@@ -27,7 +27,7 @@ cl2 voutn 0 2p
 * The sources swing 1.005 times the output, which makes up for the 50 Ohm in series with Rin,
 * so the output steps from +1 V to -1 V in 0.25 V.
 * Every operating point of the whole driver needs gmin stepping, about a second each, which is why
-* the sweep is kept to nine steps.
+* the sweep is kept to nine points.
 dc vsp 0.0975 1.1025 0.125625 vcm 0.85 0.95 0.05
 let outp = v(voutp)
 let outn = v(voutn)

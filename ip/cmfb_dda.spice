@@ -6,9 +6,9 @@
 XMBD ibda ibda vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
 
 * pair on voutp against vcm, 5 uA a side
-* The native devices keep their sources between 0.25 and 1.25 V for gates from 0.4 to 1.4 V, which
-* no other NMOS or PMOS pair of the kit does on 1.71 V. The 160 kOhm between the split tails keeps
-* the pair linear over 0.55 V each way.
+* Native devices, because their sources stay between 0.3 and 1.25 V for gates from 0.4 to 1.4 V.
+* An lvt pair would need its sources below vss at the bottom, and a PMOS pair above vdd at the top.
+* The 160 kOhm between the split tails keeps the pair linear over 0.55 V each way.
 XMA1 x voutp sa1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
 XMA2 y vcm sa2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
 XRA sa1 sa2 vss sky130_fd_pr__res_high_po w=0.35 l=160

@@ -55,10 +55,34 @@ At ff_hot the open-loop gain is 81.7 dB against 90. The input pair keeps only ab
 
 None reaches 90 dB without a peaking open-loop response, so the committed sizes stay and the row is pending. A cascoded stage-2 pair would add about 5 dB but changes the architecture.
 
-## Output common mode 30 to 60 mV off 0.9 V
+## Output common mode 50 to 180 mV off vcm
 
-The DDA has about 11 dB of loop gain, because its pairs are degenerated for the 0.6 to 1.2 V range, so the ratio between the stage-3 drivers and the sinks shows up as common-mode error. The sink ratio is centred at the typical corner. The error is not a limit of the specification, but it eats into the output swing and is still open.
+The previous DDA held the output common mode with about 11 dB of loop gain. Its nfet_01v8_lvt pairs were degenerated and loaded by PMOS diodes, and the sensed current went into a diode that the stage-3 sinks copied. At rest the output sat below vcm, and with a large differential output the square law of the class-A drivers lifted the common mode, since the loop could not pull it back. The lvt pairs could also not follow a gate down to 0.4 V, because their sources would have had to go below vss.
+
+The DDA is now a folded cascode with a high-impedance output that drives the sink gates directly. Its pairs are native devices (nfet_03v3_nvt, 10/0.9 um), whose sources stay between 0.3 and 1.25 V for gates from 0.4 to 1.4 V, with split 5 uA tails and 160 kOhm between them. The pair drains fold into 25 uA pfet_01v8_lvt sources, and lvt cascodes carry the difference down to an NMOS mirror. The cascode gate is a copy of a cascode under a 25 kOhm drop, which keeps the folding nodes about 0.27 V below vdd at every corner. The loop is compensated by a 0.24 pF Miller capacitor from each output to the sink gates, which splits the pole at the sink gates from the output pole. The DDA bias leg in bias_gen went from 6 to 10 uA.
+
+The loop gain is read at 10 Hz from the output probe of `signoff sim signoff/adc_driver.toml cmloop --corner NAME` (figure loop_gain_db, flat to 10 kHz), and the error from `signoff sim signoff/adc_driver.toml cmerror --corner NAME`, which sweeps the differential output from -1 to +1 V at vcm of 0.85, 0.90 and 0.95 V. All figures are from the schematic, and the figures before the change come from the same testbenches run on the previous DDA.
+
+| Corner | Error before | Error after | Output loop gain before | Output loop gain after | Output loop margin, 2 pF and 0.3 pF |
+|---|---|---|---|---|---|
+| tt | 133.6 mV | 1.55 mV | 11.0 dB | 50.3 dB | 89.1 and 100.4 deg |
+| ss_cold | 183.5 mV | 1.50 mV | 10.8 dB | 50.7 dB | 90.9 and 100.4 deg |
+| ss_hot | 149.1 mV | 2.28 mV | | 50.2 dB | 91.2 and 101.7 deg |
+| ff_cold | 48.6 mV | 0.58 mV | | 50.2 dB | 85.9 and 98.6 deg |
+| ff_hot | 86.0 mV | 1.64 mV | | 49.3 dB | 86.9 and 100.3 deg |
+
+At the crossing corners (`signoff sim benches/crossings/crossings.toml cmerror --corner NAME`, and cmloop) the error is 2.23 mV at ff_low_hot, 0.65 mV at ss_rc_low and 2.08 mV at ff_rc_high, with 48.9 to 50.6 dB of loop gain and at least 83.8 deg of margin. The Miller capacitors load each output a little, so the unity-gain bandwidth fell from 66.0 to 62.6 MHz at tt and the differential margin is now 67.4 to 77.0 deg, while the open-loop gain rose slightly (91.4 to 91.7 dB at tt, 81.7 to 82.4 dB at ff_hot). The whole circuit at tt draws 1.49 mW and ends 0.27 mV off (`signoff sim signoff/adc_driver.toml function --corner tt --samples 0`).
 
 ## Latch decisions flipped by the solver
 
 In the comparator's own testbench a 16 mV decision flipped with ngspice's default integration, because the solver stepped across the regeneration. That testbench sets method=gear, trtol=1 and reltol=1e-4.
+
+## Power-up limit cycle with starved folding nodes
+
+The first folded-cascode DDA had 10 uA tails and 30 uA folding sources, with pfet_01v8 bias and folding devices. At ss_cold the function testbench did not finish in 15 minutes (`signoff sim signoff/adc_driver.toml function --corner ss_cold --samples 0`). A power-up transient of the driver alone at ss_cold showed why. Near vdd = 1.2 V the stage-3 drivers come on before the sinks can pull, so the output common mode overshoots to 1.2 V. Both pairs then steer their whole 40 uA into one folding node, which the 30 uA source cannot feed, so that node fell to vss and the loop stopped pulling back. The common mode then swung down to 0.55 V, stage 1 starved as in the earlier power-up entries, and the amplifier fell into a 10 MHz differential limit cycle (plus and minus 1.55 V) that stayed at full supply. The pfet_01v8 threshold of about 1.15 V at ss_cold made it worse, because the DDA's PMOS side only woke up above 1.3 V.
+
+Moving the PMOS devices to pfet_01v8_lvt alone did not help. The tails are now 5 uA, so the pairs can steer at most 20 uA into a folding node against its 25 uA source, and the 160 kOhm degeneration keeps the linear range. The power-up at ss_cold is now clean, and the function testbench there ends 0.40 mV off with 104.6 uV of offset after the trim (`signoff sim signoff/adc_driver.toml function --corner ss_cold --samples 0`, schematic).
+
+## Slow operating points in the common-mode error testbench
+
+Every operating point of the whole driver needs dynamic gmin stepping when ngspice runs in the HSPICE-compatible mode that the sign-off tool selects, so each point of a dc sweep costs about a second. The same sweep took as long with the previous DDA. The cmerror testbench therefore uses 27 points and takes about 25 s at tt. Note that nfet_03v3_nvt in the kit's 0.6 to 0.908 um length bin also makes the output loop alone (stage 3 and the DDA on an ideal bias) fail Newton at every point, which L = 0.55 um or nfet_05v0_nvt do not. We kept L = 0.9 um, because the shorter bin has a negative threshold that leaves too little drain voltage at a gate of 1.4 V, and the nfet_05v0_nvt sources sit below 0.1 V at ss_cold for a gate of 0.4 V.
