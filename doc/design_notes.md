@@ -67,11 +67,11 @@ The loop gain is read at 10 Hz from the output probe of `signoff sim signoff/adc
 |---|---|---|---|---|---|
 | tt | 133.6 mV | 1.55 mV | 11.0 dB | 50.3 dB | 89.1 and 100.4 deg |
 | ss_cold | 183.5 mV | 1.50 mV | 10.8 dB | 50.7 dB | 90.9 and 100.4 deg |
-| ss_hot | 149.1 mV | 2.28 mV | | 50.2 dB | 91.2 and 101.7 deg |
-| ff_cold | 48.6 mV | 0.58 mV | | 50.2 dB | 85.9 and 98.6 deg |
-| ff_hot | 86.0 mV | 1.64 mV | | 49.3 dB | 86.9 and 100.3 deg |
+| ss_hot | 149.1 mV | 2.28 mV | 11.1 dB | 50.2 dB | 91.2 and 101.7 deg |
+| ff_cold | 48.6 mV | 0.58 mV | 11.0 dB | 50.2 dB | 85.9 and 98.6 deg |
+| ff_hot | 86.0 mV | 1.64 mV | 10.8 dB | 49.3 dB | 86.9 and 100.3 deg |
 
-At the crossing corners (`signoff sim benches/crossings/crossings.toml cmerror --corner NAME`, and cmloop) the error is 2.23 mV at ff_low_hot, 0.65 mV at ss_rc_low and 2.08 mV at ff_rc_high, with 48.9 to 50.6 dB of loop gain and at least 83.8 deg of margin. The Miller capacitors load each output a little, so the unity-gain bandwidth fell from 66.0 to 62.6 MHz at tt and the differential margin is now 67.4 to 77.0 deg, while the open-loop gain rose slightly (91.4 to 91.7 dB at tt, 81.7 to 82.4 dB at ff_hot). The whole circuit at tt draws 1.49 mW and ends 0.27 mV off (`signoff sim signoff/adc_driver.toml function --corner tt --samples 0`).
+At the crossing corners (`signoff sim benches/crossings/crossings.toml cmerror --corner NAME`, and cmloop) the error is 2.23 mV at ff_low_hot, 0.65 mV at ss_rc_low and 2.08 mV at ff_rc_high, with 48.9 to 50.6 dB of loop gain and at least 83.8 deg of margin. The Miller capacitors load each output a little, so the unity-gain bandwidth fell from 66.0 to 62.6 MHz at tt and the differential margin is now 67.4 to 77.0 deg, while the open-loop gain rose slightly (91.4 to 91.7 dB at tt, 81.7 to 82.4 dB at ff_hot). The whole circuit at tt draws 1.49 mW and ends 0.27 mV off, and at the other corners it ends 0.40 to 0.74 mV off (`signoff sim signoff/adc_driver.toml function --corner NAME --samples 0`).
 
 ## Latch decisions flipped by the solver
 
