@@ -86,3 +86,9 @@ Moving the PMOS devices to pfet_01v8_lvt alone did not help. The tails are now 5
 ## Slow operating points in the common-mode error testbench
 
 Every operating point of the whole driver needs dynamic gmin stepping when ngspice runs in the HSPICE-compatible mode that the sign-off tool selects, so each point of a dc sweep costs about a second. The same sweep took as long with the previous DDA. The cmerror testbench therefore uses 27 points and takes about 25 s at tt. Note that nfet_03v3_nvt in the kit's 0.6 to 0.908 um length bin also makes the output loop alone (stage 3 and the DDA on an ideal bias) fail Newton at every point, which L = 0.55 um or nfet_05v0_nvt do not. We kept L = 0.9 um, because the shorter bin has a negative threshold that leaves too little drain voltage at a gate of 1.4 V, and the nfet_05v0_nvt sources sit below 0.1 V at ss_cold for a gate of 0.4 V.
+
+## Output common-mode offset under mismatch
+
+With the kit's mismatch switched on, the output common mode at rest moved by -29 to +68 mV over six seeds at tt, against 1 mV without mismatch (operating points of the cmerror circuit, schematic). The DDA's common-mode transconductance is only about 11 uS, because of the 160 kOhm degeneration, while each folding source carries 25 uA. At seed 4 the two sources differ by 0.8 uA (3 %), and that alone accounts for about 70 mV. The previous DDA moved by up to 25 mV over three of the same seeds.
+
+Folding sources and mirror at L = 4 um, tails at 32/8 um and natives at 20/0.9 um cut the spread to -10 to +23 mV. With those sizes the driver fell back into the 10 MHz differential limit cycle at power-up at ss_cold (plus and minus 1.54 V), so they were not kept and the offset is still open.
