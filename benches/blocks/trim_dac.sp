@@ -32,7 +32,7 @@ imain vdd source 32u
 cmain source 0 1
 vgate gate 0 dc 0.75 ac 1
 vmain drain 0 0.3
-xmain drain gate source source sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=37.1 as=37.1 pd=146.6 ps=146.6
+xmain drain gate source source sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
 .control
 * Results live in the const plot and every analysis plot is dropped after use, so

@@ -1,0 +1,37 @@
+# Crossings and mismatch record
+
+The five sign-off corners pair slow devices with high resistors and capacitors at 1.71 V, and fast devices with low ones at 1.89 V. The specification's ranges also allow the crossings below, so each block's shortest testbench was run there once, outside CI. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration and adds them.
+
+| Corner | Devices | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high (a sign-off corner) |
+| ff_low_hot | ff | 1.71 V | 85 C | low |
+| ss_rc_low | ss | 1.71 V | -40 C | low |
+| ff_rc_high | ff | 1.89 V | 85 C | high |
+
+## Crossing runs
+
+All figures below come from `make crossings`, which runs `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0` for each testbench and corner and keeps the logs in build/crossings/. Stage 1 and its trim DAC are the extracted layout, every other block is the schematic. Every run ended without an error, and no block stopped working or missed a row.
+
+| Testbench | Figure | Limit | ss_cold | ff_low_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| openloop | gain_db | at least 90 | 105.3 | 94.5 | 103.8 | 96.3 |
+| openloop | ugb_mhz | at least 20 | 65.0 | 42.5 | 61.2 | 43.1 |
+| loop | pm_deg, 2 pF and 0.3 pF | at least 55 | 77.4 to 83.6 | 62.9 to 70.0 | 67.1 to 75.0 | 71.6 to 77.2 |
+| cmloop | pm_deg, three loops and two loads | at least 45 | 86.2 to 118.8 | 88.4 to 126.8 | 84.9 to 123.6 | 87.9 to 120.0 |
+| cmloop | loop_gain_db, three loops | | 41.1 to 51.8 | 30.8 to 49.8 | 41.0 to 51.3 | 35.7 to 50.6 |
+| cmerror | error_mv | at most 10 | 1.73 | 2.53 | 0.83 | 2.23 |
+| noise | amp_nv | at most 18 | 10.76 | 14.92 | 10.57 | 15.08 |
+| noise | closed_loop_nv | | 32.0 | 39.9 | 29.5 | 42.9 |
+| trimspan | span_mv | at least 6 | 6.94 | 7.33 | 6.90 | 7.57 |
+| dac_startup | startup_us | at most 12 | 9.15 | 9.75 | 9.15 | 9.55 |
+| comparator | errors | 0 | 0 | 0 | 0 | 0 |
+| comparator | delay_ns | | 1.87 | 1.31 | 1.98 | 1.14 |
+| trim_dac | span_mv (block alone) | | 6.83 | 7.48 | 6.83 | 7.54 |
+| function | error_mv | at most 1 | 0.43 | 0.58 | 0.76 | 0.60 |
+| function | offset_uv | at most 250 | 110.0 | 116.2 | 109.4 | 120.0 |
+| function | power_mw | | 1.55 | 1.66 | 1.52 | 1.88 |
+
+The trim_dac block testbench first ran with a stale copy of the input pair (128/1 um) for its gm reference, which read a span of 6.15 mV at ss_cold. Its pair was brought to the drawn 160/2 um and the four trim_dac runs were repeated with the same command.
+
+The smallest loop gain of a common-mode loop, 30.8 dB at ff_low_hot, belongs to the stage-1 loop, whose OTA pair runs close to triode at fast and hot corners. Its margin stays at 88 deg there.
