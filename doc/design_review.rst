@@ -95,7 +95,9 @@ Each fault below was shown with a failing case. The last column names the test o
      - The output common-mode loop had about 11 dB of gain, so the output common mode sat up to 50 mV below vcm
        and rose by tens of mV, over 100 mV at ss_cold, with a 1 V differential output.
      - high
-     - CM2_FIX
+     - The DDA became a folded cascode with native (nfet_03v3_nvt) pairs on split, degenerated tails, whose
+       mirror output drives the sink gates directly, with 0.24 pF from each output to the sink gates as its
+       compensation. Its loop gain is 49 to 52 dB at dc, and the error is 0.70 to 2.55 mV over the corners.
      - cmerror bench, a row of the project's own (at most 10 mV from -1 V to +1 V differential output with vcm
        at 0.85, 0.90 and 0.95 V) at every corner, cmloop bench for the loop margins.
    * - C3
