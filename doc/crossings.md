@@ -35,3 +35,18 @@ All figures below come from `make crossings`, which runs `signoff sim benches/cr
 The trim_dac block testbench first ran with a stale copy of the input pair (128/1 um) for its gm reference, which read a span of 6.15 mV at ss_cold. Its pair was brought to the drawn 160/2 um and the four trim_dac runs were repeated with the same command.
 
 The smallest loop gain of a common-mode loop, 30.8 dB at ff_low_hot, belongs to the stage-1 loop, whose OTA pair runs close to triode at fast and hot corners. Its margin stays at 88 deg there.
+
+## Mismatch at ss_cold
+
+`make mismatch` runs `signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20`, with the kit's mismatch models at 20 fixed seeds, stage 1 extracted and the rest schematic. The configuration adds two rows to the sign-off configuration for this run only, with the same limits as the nominal rows. Both miss.
+
+| Figure | Limit | Least | Greatest | Mean | Sigma | Samples outside |
+|---|---|---|---|---|---|---|
+| cmerror.error_mv | at most 10 | 3.61 | 70.06 | 27.08 | 19.25 | 15 of 20 |
+| function.error_mv | at most 1 | 0.11 | 3.68 | 1.13 | 0.96 | 8 of 20 |
+| function.offset_uv | at most 250 | 7.6 | 111.5 | 53.5 | 29.9 | none |
+| function.pretrim_uv | reported | -1367 | 1521 | 51 | 709 | |
+
+The output common mode moves with mismatch because the DDA's folding sources carry 25 uA each against about 11 uS of common-mode transconductance, so a 1 % mismatch between them is already about 20 mV at the output. Larger folding sources cut the spread to about a third in a few earlier runs, but brought back the power-up limit cycle at ss_cold (design notes, "Output common-mode offset under mismatch").
+
+The function error over mismatch is a gain error, not an offset. The 0 V step is never more than 0.23 mV off in any sample, while the +-0.5 V steps read up to 0.74 % away from -Rf/(Rin + Rs) (sample 12: 0.12 mV at 0 V, 3.7 mV at -0.5 V). It comes from the ratio mismatch of the 10 kOhm res_high_po resistors (1.41 by 42.2 um, about 0.27 % sigma each in the kit's model). The trim removes offset only, so it cannot remove this. The nominal row of the specification holds at every corner. Both misses stand in `signoff/pending`.
