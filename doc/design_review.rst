@@ -2,7 +2,9 @@ adc_driver design review
 ========================
 
 The plan was reviewed before any circuit existed, and again later from the plan and the specification alone.
-Each fault below was shown with a failing case. The last column names the test or run that now covers it.
+The first landing was then read as a whole (C1 to C4), and the changes that mended it were read once more by a
+reviewer who had no part in them (D1 to D6). Each fault below was shown with a failing case. The last column
+names the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +90,8 @@ Each fault below was shown with a failing case. The last column names the test o
      - high
      - The stage-2 common-source reference went from 0.28 to 0.24 V, the pair to 160/2 um and the fixed loads
        to 28/20 um. Longer stage-2 loads and stage-3 drivers, a 380 uA stage-2 tail and nulling resistors with
-       Cm1 and Cm2 keep the loop damped. The gain is 94.6 dB at ff_hot and 101 to 105 dB elsewhere.
+       Cm1 and Cm2 keep the loop damped, and the cascode floor rose so that the loads stay saturated at ff_hot (D3).
+       The gain is 97.2 dB at ff_hot and 101 to 105 dB elsewhere.
      - openloop bench (gain_db) at every corner with the drawn first stage, and at the crossings
        (``make crossings``).
    * - C2
@@ -115,3 +118,45 @@ Each fault below was shown with a failing case. The last column names the test o
        DAC reference, and its transient runs on KLU. Crossings and mismatch sweeps are make targets with their
        results recorded in the crossings record.
      - CI_FIX
+   * - D1
+     - The output common mode moves with mismatch. Over 20 samples at ss_cold the error reaches 70 mV against
+       the 10 mV row (1.7 mV without mismatch), because the DDA's folding sources carry 25 uA against about
+       11 uS of common-mode transconductance.
+     - medium
+     - Not mended. A resistive sense with an undegenerated pair would cut it about tenfold but is no longer a
+       differential-difference amplifier, and larger folding sources brought back the power-up limit cycle at
+       ss_cold. Listed in the pending list.
+     - ``make mismatch`` (cmerror over 20 samples at ss_cold), recorded in the crossings record.
+   * - D2
+     - The settled output error over mismatch reaches 3.7 mV against 1 mV. It is the gain error of the
+       10 kOhm res_high_po ratio, about 0.27 % sigma for each resistor, which the offset trim cannot remove.
+       At ss_rc_low about 0.5 mV of the nominal 0.76 mV error is the ideal's fixed 10 kOhm against the
+       low resistor corner.
+     - medium
+     - Not mended. Halving the gain sigma needs four times the resistor area. Listed in the pending list.
+     - ``make mismatch`` (function over 20 samples at ss_cold), recorded in the crossings record.
+   * - D3
+     - The stage-1 fixed loads had 0.408 V against a Vdsat of 0.424 V at ff_hot, while the cascodes kept
+       0.35 V.
+     - low
+     - The cascode floor resistor grew by about 16 %. The gain at ff_hot rose from 94.9 to 97.2 dB.
+     - openloop bench at every corner and at the crossings.
+   * - D4
+     - The stage-1 common-mode OTA's PMOS pair runs in triode at the fast corners (0.19 V against a Vdsat of
+       0.30 V at ff_hot), so the loop has 31 dB there against 41 dB at ss_cold, and s2 misses its reference by
+       up to 43 mV.
+     - low
+     - Not changed. No row fails, and the loop keeps 88 deg of margin at ff_hot.
+     - cmloop bench (pm_deg and loop_gain_db) at every corner and at the crossings.
+   * - D5
+     - With stage 1 drawn, the nets between it and the rest of the amplifier (a1, a2 and the nulling resistor
+       nodes) carried no estimated wire load.
+     - low
+     - ip/amp.spice gives a1 and a2 15 fF each and the four nulling nodes 5 fF each.
+     - every amplifier testbench.
+   * - D6
+     - The design notes gave the differential loop about 10 dB of gain margin, where it has 8.3 to 8.8 dB at
+       ss_rc_low, ss_cold, ff_hot and ff_low_hot.
+     - low
+     - The design notes give the measured figure. Gain margin is not a row of the specification.
+     - loop bench (phase margin row).

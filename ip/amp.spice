@@ -24,4 +24,12 @@ XRZ1P z1p voutp vss sky130_fd_pr__res_high_po w=5.73 l=40
 XRZ1N z1n voutn vss sky130_fd_pr__res_high_po w=5.73 l=40
 XRZ2P z2p b1 vss sky130_fd_pr__res_high_po w=5.73 l=20
 XRZ2N z2n b2 vss sky130_fd_pr__res_high_po w=5.73 l=20
+
+* estimated wire loads between the drawn first stage and the rest
+CW1 a1 vss 15f
+CW2 a2 vss 15f
+CW3 z1p vss 5f
+CW4 z1n vss 5f
+CW5 z2p vss 5f
+CW6 z2n vss 5f
 .ends amp

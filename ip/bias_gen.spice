@@ -24,16 +24,18 @@ XMP2 ib2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.2 as=16.2 pd=6
 XMPDA ibda vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=22.9 ps=22.9
 
 * cascode gate: diode riding a floor resistor
-* 10 uA at the stage-1 cascode's density, so its source sits near I R = 0.45 V
+* 10 uA at the stage-1 cascode's density, so its source sits near I R = 0.52 V
+* The floor is set so that the stage-1 loads keep their saturation at ff and 85 C, where the
+* cascodes still have about 0.3 V to spare.
 XMPCS vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=22.9 ps=22.9
 XMNCS vcasn vcasn nfloor vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=3.08 ps=3.08
-XRF nfloor vss vss sky130_fd_pr__res_high_po w=1 l=138
+XRF nfloor vss vss sky130_fd_pr__res_high_po w=1.41 l=229.2
 
 * stage-2 common-source reference, 4 uA into 60 kOhm
 * At 0.24 V the stage-2 tail stays saturated through the common-mode swings of a at power-up,
 * while a stays low enough to leave the input pair its drain voltage at ff_hot.
 XMPS2 vs2ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
-XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1 l=185
+XRS2 vs2ref vss vss sky130_fd_pr__res_high_po w=1.41 l=265
 
 * estimated wire loads
 CW1 vcasn vss 20f

@@ -85,7 +85,7 @@ With the pair at 256/2 um the differential loop kept only 49 to 54 deg at tt and
 
 ## Lightly damped pole pair near 70 MHz
 
-Once stage 2 drew 380 uA and the stage-2 loads and stage-3 drivers grew, the open-loop gain ran flat from 35 to 65 MHz before it fell, and the differential loop at ff_cold kept 52 to 61 deg with only 5 to 7 dB of gain margin (`signoff sim signoff/adc_driver.toml loop --corner ff_cold`, schematic). The stage-2 and output pole pair sat near 70 MHz with a damping factor near 0.4. It is set mostly by the capacitance at b (the sense bypass and the stage-3 gates) and at a (the stage-2 gates), and raising gm2 by 30 % moved it by only 10 %. Resistors in series with Cm1 (2.3 kOhm) and Cm2 (1.2 kOhm) now put zeros at 28 and 51 MHz ahead of the pair, and Cm1 and Cm2 went to 2.5 and 2.6 pF. The loop keeps 65 to 86 deg at both loads and about 10 dB of gain margin, and the open-loop gain falls through 0 dB without rising anywhere. A larger Cm1 resistor or a smaller Cm2 buys a few more degrees but makes the open-loop gain rise again before its crossing (by 0.1 to 3.7 dB in the variants tried).
+Once stage 2 drew 380 uA and the stage-2 loads and stage-3 drivers grew, the open-loop gain ran flat from 35 to 65 MHz before it fell, and the differential loop at ff_cold kept 52 to 61 deg with only 5 to 7 dB of gain margin (`signoff sim signoff/adc_driver.toml loop --corner ff_cold`, schematic). The stage-2 and output pole pair sat near 70 MHz with a damping factor near 0.4. It is set mostly by the capacitance at b (the sense bypass and the stage-3 gates) and at a (the stage-2 gates), and raising gm2 by 30 % moved it by only 10 %. Resistors in series with Cm1 (2.3 kOhm) and Cm2 (1.2 kOhm) now put zeros at 28 and 51 MHz ahead of the pair, and Cm1 and Cm2 went to 2.5 and 2.6 pF. The loop keeps 65 to 86 deg at both loads and 8.3 to 8.8 dB of gain margin at its worst corners (hand runs of the loop testbench with stage 1 extracted), and the open-loop gain falls through 0 dB without rising anywhere. A larger Cm1 resistor or a smaller Cm2 buys a few more degrees but makes the open-loop gain rise again before its crossing (by 0.1 to 3.7 dB in the variants tried).
 
 ## Power-up limit cycle with larger stage-2 loads
 
@@ -154,3 +154,7 @@ Every operating point of the whole driver needs dynamic gmin stepping when ngspi
 With the kit's mismatch switched on, the output common mode at rest moved by -29 to +68 mV over six seeds at tt, against 1 mV without mismatch (operating points of the cmerror circuit, schematic). The DDA's common-mode transconductance is only about 11 uS, because of the 160 kOhm degeneration, while each folding source carries 25 uA. At seed 4 the two sources differ by 0.8 uA (3 %), and that alone accounts for about 70 mV. The previous DDA moved by up to 25 mV over three of the same seeds.
 
 Folding sources and mirror at L = 4 um, tails at 32/8 um and natives at 20/0.9 um cut the spread to -10 to +23 mV. With those sizes the driver fell back into the 10 MHz differential limit cycle at power-up at ss_cold (plus and minus 1.54 V), so they were not kept and the offset is still open.
+
+## Stage-1 loads at the edge of triode at ff_hot
+
+A later reading of the operating points found the fixed stage-1 loads at ff_hot with 0.408 V across them against a Vdsat of 0.424 V (0.401 against 0.421 V at ff and 1.71 V), while the cascodes above them kept 0.35 V. The loads run near 0.5 V of overdrive at 20 um, so they need more room than the floor gave. The floor resistor of the cascode gate went from 138 to 160 um of 1 um wide res_high_po (now 229.2 um at the kit's 1.41 um width), which lifts c by about 0.07 V. `signoff sim signoff/adc_driver.toml openloop --corner ff_hot` (extracted stage 1) went from 94.9 to 97.2 dB, with the cascodes keeping 0.22 V at ff_hot and 0.29 V at ss_cold, and noise, margins and settling moved by less than 1 %. The bias generator's two 1 um wide resistors moved to the kit's 1.41 um width at the same resistance, as the divider had.
