@@ -57,28 +57,28 @@ The code register is volatile, so a stored code must be restored after every pow
 
 ## Results
 
-These figures come from the run `signoff run signoff/adc_driver.toml` of this revision, over the five corners of the sign-off configuration (tt; ss and ff at 1.71 V and -40 C or 85 C, with the passives' matching corners). In every testbench, stage 1 and its trim DAC are the extracted layout (`layout/stage1.py`, extracted by signoff with its capacitance), and every other block is the schematic with junction areas and estimated wire loads. Only the trim DAC's own start-up testbench runs the DAC's schematic. The offset rows use 20 fixed-seed mismatch samples at each corner.
+These figures come from the run `signoff run signoff/adc_driver.toml` in the last clean-clone CI run of this revision (`bash .ci/run`), over the five corners of the sign-off configuration (tt; ss and ff at 1.71 V and -40 C or 85 C, with the passives' matching corners). In every testbench, stage 1 and its trim DAC are the extracted layout (`layout/stage1.py`, extracted by signoff with its capacitance), and every other block is the schematic with junction areas and estimated wire loads. Only the trim DAC's own start-up testbench runs the DAC's schematic. The offset rows use 20 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| DC gain, open loop with the feedback network as load | at least 90 dB | 94.9 to 105.3 dB | ff_hot | extracted stage 1 | met |
-| unity-gain bandwidth (first 0 dB crossing of the open-loop gain) | at least 20 MHz | 43.8 to 65.0 MHz | ff_hot | extracted stage 1 | met |
-| phase margin of the differential loop, 2 pF and 0.3 pF | at least 55 deg | 62.9 to 83.6 deg | ff_hot | extracted stage 1 | met |
-| phase margin of each common-mode loop (stage 1, stage 2, output), 2 pF and 0.3 pF | at least 45 deg | 86.1 to 128.3 deg | ff_cold | extracted stage 1 | met |
-| settling to 0.1 % of a 1 V differential step, 2 pF and 0.3 pF | at most 250 ns | 62.9 to 112.0 ns | ss_hot | extracted stage 1 | met |
-| amplifier input noise at 100 kHz, trim at mid-code | at most 18 nV/rtHz | 10.8 to 14.8 nV/rtHz | ff_hot | extracted stage 1 | met |
-| input offset after the production trim, 20 samples a corner | at most 250 uV | 0.04 to 121.7 uV | ff_cold | extracted stage 1 | met |
-| trim span each side of mid-code | at least 6 mV | 6.94 to 7.37 mV | ss_cold | extracted stage 1 | met |
+| DC gain, open loop with the feedback network as load | at least 90 dB | 97.2 to 105.3 dB | ff_hot | extracted stage 1 | met |
+| unity-gain bandwidth (first 0 dB crossing of the open-loop gain) | at least 20 MHz | 43.5 to 65.1 MHz | ff_hot | extracted stage 1 | met |
+| phase margin of the differential loop, 2 pF and 0.3 pF | at least 55 deg | 62.5 to 83.6 deg | ff_hot | extracted stage 1 | met |
+| phase margin of each common-mode loop (stage 1, stage 2, output), 2 pF and 0.3 pF | at least 45 deg | 86.1 to 128.2 deg | ff_cold | extracted stage 1 | met |
+| settling to 0.1 % of a 1 V differential step, 2 pF and 0.3 pF | at most 250 ns | 63.0 to 112.2 ns | ss_hot | extracted stage 1 | met |
+| amplifier input noise at 100 kHz, trim at mid-code | at most 18 nV/rtHz | 10.8 to 14.9 nV/rtHz | ff_hot | extracted stage 1 | met |
+| input offset after the production trim, 20 samples a corner | at most 250 uV | 0.22 to 123.8 uV | ff_hot | extracted stage 1 | met |
+| trim span each side of mid-code | at least 6 mV | 6.94 to 7.49 mV | ss_cold | extracted stage 1 | met |
 | power with the feedback network, idle after trim | at most 2.4 mW | 1.71 mW | tt | extracted stage 1 | met |
-| settled output error after power-up and trim | at most 1 mV | 0.24 to 0.73 mV | ff_cold | extracted stage 1 | met |
-| output common-mode error, -1 V to +1 V differential output, vcm 0.85 to 0.95 V (the project's own row) | at most 10 mV | 0.70 to 2.55 mV | ss_hot | extracted stage 1 | met |
+| settled output error after power-up and trim | at most 1 mV | 0.25 to 0.73 mV | ff_cold | extracted stage 1 | met |
+| output common-mode error, -1 V to +1 V differential output, vcm 0.85 to 0.95 V (the project's own row) | at most 10 mV | 0.70 to 2.54 mV | ss_hot | extracted stage 1 | met |
 | trim DAC current within 1 % after a 2 us supply ramp (the project's own row) | at most 12 us | 8.4 to 10.5 us | ss_hot | DAC schematic | met |
-| input offset before trim, sigma of 20 samples | reported | 0.71 to 0.73 mV | | extracted stage 1 | |
-| closed-loop output noise at 100 kHz, resistors included | reported | 30.5 to 41.8 nV/rtHz | | extracted stage 1 | |
+| input offset before trim, sigma of 20 samples | reported | 0.72 to 0.73 mV | | extracted stage 1 | |
+| closed-loop output noise at 100 kHz, resistors included | reported | 30.7 to 42.0 nV/rtHz | | extracted stage 1 | |
 
-The drawn first stage alone is judged by `signoff run signoff/stage1.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and an input noise of 11.5 to 14.2 nV/rtHz at 100 kHz (at most 18) with the trim DAC at mid-code and the second stage as its load, worst at ff_hot, on the extracted layout. The layout is 220 by 392 um (`doc/stage1_layout.png`).
+The drawn first stage alone is judged by `signoff run signoff/stage1.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and an input noise of 10.9 to 15.0 nV/rtHz at 100 kHz (at most 18) with the trim DAC at mid-code and the second stage as its load, worst at ff_hot, on the extracted layout. The layout is 220 by 392 um (`doc/stage1_layout.png`).
 
-The largest pre-trim offset over the 100 mismatch samples is 1.52 mV (ff_cold), against a trim span of at least 6.94 mV each side, so the worst sample leaves 5.4 mV of the span unused, and the span covers 9.5 pre-trim sigmas. The trimmed codes lie between 26 and 39.
+The largest pre-trim offset over the 100 mismatch samples of that run is 1.54 mV (ff_cold), against a trim span of at least 6.94 mV each side, so the worst sample leaves 5.4 mV of the span unused, and the span covers 9.5 pre-trim sigmas. The trimmed codes lie between 26 and 39.
 
 The model, the controller's sign-off bench and flow, and the drift bench are not built yet, so their rows have no figure. Rows that are not yet met, and parts that are not yet built, are listed with their figure and reason in `signoff/pending`, which CI prints.
 
@@ -97,6 +97,8 @@ make mismatch   # the common-mode error and the function over 20 mismatch sample
 ```
 
 `make test` is what CI runs (`.ci/run`). The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+The last clean-clone run of `.ci/run` (this revision, 8 cores, under `/usr/bin/time`) took 14.7 minutes and 111.7 core-minutes of CPU (110.2 user, 1.4 system). Almost all of it is the 105 runs of the function testbench, about a minute of CPU each with the drawn first stage extracted. On a 2-core machine the same run needs about an hour.
 
 Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain, settling, trim span, input noise, referred noise of a block, start-up time, output common-mode error and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure.
 
