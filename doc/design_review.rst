@@ -73,8 +73,9 @@ names the test or run that now covers it.
      - The stage-2 load loop was called passive, so no bench printed its phase margin. With 500 kOhm and
        100 fF gates its margin could be far below 45 degrees.
      - high
-     - Each sense resistor is bypassed by a 1 pF MIM capacitor (22 x 22 um) that sets the lead and keeps the
-       loads diodes at high frequency, and the loop is opened at its own pins.
+     - Each sense resistor is bypassed by a MIM capacitor that sets the lead and keeps the loads diodes at high
+       frequency, and the loop is opened at its own pins. The capacitor was 1 pF and is 2.9 pF since the
+       stage-2 loads grew for C1.
      - cmloop bench prints pm_deg for the stage-2 loop as well as the two active loops, at 2 pF and at 0.3 pF.
    * - S3
      - Restoring a stored code had no defined timing, so a load pulse with the clock stopped or a single 20 ns
