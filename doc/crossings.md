@@ -15,26 +15,26 @@ All figures below come from `make crossings`, which runs `signoff sim benches/cr
 
 | Testbench | Figure | Limit | ss_cold | ff_low_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| openloop | gain_db | at least 90 | 105.3 | 94.5 | 103.8 | 96.3 |
-| openloop | ugb_mhz | at least 20 | 65.0 | 42.5 | 61.2 | 43.1 |
-| loop | pm_deg, 2 pF and 0.3 pF | at least 55 | 77.4 to 83.6 | 62.9 to 70.0 | 67.1 to 75.0 | 71.6 to 77.2 |
-| cmloop | pm_deg, three loops and two loads | at least 45 | 86.2 to 118.8 | 88.4 to 126.8 | 84.9 to 123.6 | 87.9 to 120.0 |
-| cmloop | loop_gain_db, three loops | | 41.1 to 51.8 | 30.8 to 49.8 | 41.0 to 51.3 | 35.7 to 50.6 |
-| cmerror | error_mv | at most 10 | 1.73 | 2.53 | 0.83 | 2.23 |
-| noise | amp_nv | at most 18 | 10.76 | 14.92 | 10.57 | 15.08 |
-| noise | closed_loop_nv | | 32.0 | 39.9 | 29.5 | 42.9 |
-| trimspan | span_mv | at least 6 | 6.94 | 7.33 | 6.90 | 7.57 |
+| openloop | gain_db | at least 90 | 105.3 | 97.0 | 103.8 | 96.5 |
+| openloop | ugb_mhz | at least 20 | 65.1 | 42.2 | 61.2 | 43.1 |
+| loop | pm_deg, 2 pF and 0.3 pF | at least 55 | 77.4 to 83.6 | 62.5 to 69.8 | 67.1 to 74.9 | 71.5 to 77.2 |
+| cmloop | pm_deg, three loops and two loads | at least 45 | 86.2 to 118.9 | 88.5 to 124.8 | 84.9 to 123.4 | 88.5 to 120.4 |
+| cmloop | loop_gain_db, three loops | | 41.1 to 52.1 | 31.6 to 49.5 | 41.0 to 51.3 | 35.4 to 50.5 |
+| cmerror | error_mv | at most 10 | 1.73 | 2.41 | 0.82 | 2.22 |
+| noise | amp_nv | at most 18 | 10.82 | 15.01 | 10.70 | 15.22 |
+| noise | closed_loop_nv | | 32.1 | 40.0 | 29.6 | 43.1 |
+| trimspan | span_mv | at least 6 | 6.94 | 7.46 | 6.93 | 7.58 |
 | dac_startup | startup_us | at most 12 | 9.15 | 9.75 | 9.15 | 9.55 |
 | comparator | errors | 0 | 0 | 0 | 0 | 0 |
 | comparator | delay_ns | | 1.87 | 1.31 | 1.98 | 1.14 |
 | trim_dac | span_mv (block alone) | | 6.83 | 7.48 | 6.83 | 7.54 |
-| function | error_mv | at most 1 | 0.43 | 0.58 | 0.76 | 0.60 |
-| function | offset_uv | at most 250 | 110.0 | 116.2 | 109.4 | 120.0 |
-| function | power_mw | | 1.55 | 1.66 | 1.52 | 1.88 |
+| function | error_mv | at most 1 | 0.43 | 0.57 | 0.76 | 0.60 |
+| function | offset_uv | at most 250 | 110.1 | 118.2 | 109.8 | 120.2 |
+| function | power_mw | | 1.55 | 1.63 | 1.52 | 1.88 |
 
-The trim_dac block testbench first ran with a stale copy of the input pair (128/1 um) for its gm reference, which read a span of 6.15 mV at ss_cold. Its pair was brought to the drawn 160/2 um and the four trim_dac runs were repeated with the same command.
+The trim_dac block testbench first ran with a stale copy of the input pair (128/1 um) for its gm reference, which read a span of 6.15 mV at ss_cold. Its pair was brought to the drawn 160/2 um before the run above.
 
-The smallest loop gain of a common-mode loop, 30.8 dB at ff_low_hot, belongs to the stage-1 loop, whose OTA pair runs close to triode at fast and hot corners. Its margin stays at 88 deg there.
+The smallest loop gain of a common-mode loop, 31.6 dB at ff_low_hot, belongs to the stage-1 loop, whose OTA pair runs close to triode at fast and hot corners. Its margin stays at 88 deg there.
 
 ## Mismatch at ss_cold
 
@@ -43,10 +43,10 @@ The smallest loop gain of a common-mode loop, 30.8 dB at ff_low_hot, belongs to 
 | Figure | Limit | Least | Greatest | Mean | Sigma | Samples outside |
 |---|---|---|---|---|---|---|
 | cmerror.error_mv | at most 10 | 3.61 | 70.06 | 27.08 | 19.25 | 15 of 20 |
-| function.error_mv | at most 1 | 0.11 | 3.68 | 1.13 | 0.96 | 8 of 20 |
-| function.offset_uv | at most 250 | 7.6 | 111.5 | 53.5 | 29.9 | none |
-| function.pretrim_uv | reported | -1367 | 1521 | 51 | 709 | |
+| function.error_mv | at most 1 | 0.11 | 3.69 | 1.13 | 0.96 | 8 of 20 |
+| function.offset_uv | at most 250 | 6.6 | 110.8 | 54.0 | 29.8 | none |
+| function.pretrim_uv | reported | -1368 | 1523 | 52 | 709 | |
 
 The output common mode moves with mismatch because the DDA's folding sources carry 25 uA each against about 11 uS of common-mode transconductance, so a 1 % mismatch between them is already about 20 mV at the output. Larger folding sources cut the spread to about a third in a few earlier runs, but brought back the power-up limit cycle at ss_cold (design notes, "Output common-mode offset under mismatch").
 
-The function error over mismatch is a gain error, not an offset. The 0 V step is never more than 0.23 mV off in any sample, while the +-0.5 V steps read up to 0.74 % away from -Rf/(Rin + Rs) (sample 12: 0.12 mV at 0 V, 3.7 mV at -0.5 V). It comes from the ratio mismatch of the 10 kOhm res_high_po resistors (1.41 by 42.2 um, about 0.27 % sigma each in the kit's model). The trim removes offset only, so it cannot remove this. The nominal row of the specification holds at every corner. Both misses stand in `signoff/pending`.
+The function error over mismatch is a gain error, not an offset. The 0 V step is never more than 0.23 mV off in any sample, while the +-0.5 V steps read up to 0.74 % away from -Rf/(Rin + Rs) (sample 12: 0.13 mV at 0 V, 3.7 mV at -0.5 V). It comes from the ratio mismatch of the 10 kOhm res_high_po resistors (1.41 by 42.2 um, about 0.27 % sigma each in the kit's model). The trim removes offset only, so it cannot remove this. The nominal row of the specification holds at every corner. Both misses stand in `signoff/pending`.
