@@ -45,17 +45,18 @@ CROSSING_BENCHES := openloop loop cmloop cmerror noise trimspan dac_startup comp
 
 crossings: netlists logic-build layout
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	    > build/crossings/$$bench.$$corner.log 2>&1; \
-	  echo "== $$bench $$corner (exit $$?)"; grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
-	done; done
+	    > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  echo "== $$bench $$corner"; grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 # the common-mode error and the function over 20 mismatch samples at ss_cold, outside CI
 mismatch: netlists logic-build layout
 	@mkdir -p build/crossings
-	signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20 \
-	  | tee build/crossings/mismatch.ss_cold.log
+	@status=0; signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20 \
+	  > build/crossings/mismatch.ss_cold.log 2>&1 || status=$$?; \
+	cat build/crossings/mismatch.ss_cold.log; exit $$status
 
 clean:
 	rm -rf build

@@ -38,7 +38,7 @@ The smallest loop gain of a common-mode loop, 31.6 dB at ff_low_hot, belongs to 
 
 ## Mismatch at ss_cold
 
-`make mismatch` runs `signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20`, with the kit's mismatch models at 20 fixed seeds, stage 1 extracted and the rest schematic. The configuration adds two rows to the sign-off configuration for this run only, with the same limits as the nominal rows. Both miss.
+`make mismatch` runs `signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20`, with the kit's mismatch models at 20 fixed seeds, stage 1 extracted and the rest schematic. The configuration adds two rows to the sign-off configuration for this run only, with the same limits as the nominal rows. Both miss, so `make mismatch` ends with a non-zero exit.
 
 | Figure | Limit | Least | Greatest | Mean | Sigma | Samples outside |
 |---|---|---|---|---|---|---|
