@@ -118,7 +118,7 @@ names the test or run that now covers it.
      - The function bench waits 12 us instead of 20 us before the pre-trim offset, which needed the faster trim
        DAC reference, and its transient runs on KLU. Crossings and mismatch sweeps are make targets with their
        results recorded in the crossings record.
-     - ``.ci/run`` on a clean clone: 13.2 minutes on 8 cores and 97.1 core-minutes of CPU with the drawn first
+     - ``.ci/run`` on a clean clone: 13.0 minutes on 8 cores and 98.4 core-minutes of CPU with the drawn first
        stage, its DRC, LVS and extraction, and both planted faults.
    * - D1
      - The output common mode moves with mismatch. Over 20 samples at ss_cold the error reaches 70 mV against

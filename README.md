@@ -98,7 +98,7 @@ make mismatch   # the common-mode error and the function over 20 mismatch sample
 
 `make test` is what CI runs (`.ci/run`). The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The last clean-clone run of `.ci/run` (this revision, 8 cores, under `/usr/bin/time`) took 13.2 minutes and 97.1 core-minutes of CPU (95.8 user, 1.3 system). Almost all of it is the 105 runs of the function testbench, about a minute of CPU each with the drawn first stage extracted. On a 2-core machine the same run needs about an hour.
+The last clean-clone run of `.ci/run` (8 cores, under `/usr/bin/time`) took 13.0 minutes and 98.4 core-minutes of CPU (96.9 user, 1.5 system). Almost all of it is the 105 runs of the function testbench, about a minute of CPU each with the drawn first stage extracted. On a 2-core machine the same run needs about an hour.
 
 Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain, settling, trim span, input noise, referred noise of a block, start-up time, output common-mode error and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure.
 
