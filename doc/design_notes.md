@@ -158,3 +158,7 @@ Folding sources and mirror at L = 4 um, tails at 32/8 um and natives at 20/0.9 u
 ## Stage-1 loads at the edge of triode at ff_hot
 
 A later reading of the operating points found the fixed stage-1 loads at ff_hot with 0.408 V across them against a Vdsat of 0.424 V (0.401 against 0.421 V at ff and 1.71 V), while the cascodes above them kept 0.35 V. The loads run near 0.5 V of overdrive at 20 um, so they need more room than the floor gave. The floor resistor of the cascode gate went from 138 to 160 um of 1 um wide res_high_po (now 229.2 um at the kit's 1.41 um width), which lifts c by about 0.07 V. `signoff sim signoff/adc_driver.toml openloop --corner ff_hot` (extracted stage 1) went from 94.9 to 97.2 dB, with the cascodes keeping 0.22 V at ff_hot and 0.29 V at ss_cold, and noise, margins and settling moved by less than 1 %. The bias generator's two 1 um wide resistors moved to the kit's 1.41 um width at the same resistance, as the divider had.
+
+## Drift testbench trim with the search cell off
+
+The first drift testbench held the search line low through its binary search, as the trim span testbench holds it for its fixed codes. Each trial code t was then tested at t itself instead of halfway between t - 1 and t, so the search kept the last code that left the output positive rather than the nearest code. Over 20 mismatch samples at tt (`signoff sim signoff/adc_driver.toml drift --corner tt --samples 20`, extracted stage 1) every offset at 27 C after the trim was positive, from 0.2 to 227.2 uV, with codes 25 to 38. The testbench now holds the search line high through the six trials and low for the offset readings, as the controller does. The same run then gives -101.8 to 109.3 uV at 27 C and codes 26 to 39, the range of codes that the function testbench finds with the controller.
