@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test test signoff crossings mismatch clean
+.PHONY: all netlists layout function measure-test table-test test signoff crossings mismatch datasheet datasheet-plots clean
 
 all: netlists logic-build function
 
@@ -30,8 +30,12 @@ function: netlists logic-build layout
 measure-test:
 	tests/run_measure.sh
 
+# known-answer runs of the reader behind the datasheet plots, needs numpy
+table-test:
+	$(PYTHON) tests/run_bench_table.py
+
 # everything from source, the controller and measurement tests, then sign-off on every configuration
-test: netlists logic-test measure-test signoff
+test: netlists logic-test measure-test table-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \
@@ -57,6 +61,46 @@ mismatch: netlists logic-build layout
 	@status=0; signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20 \
 	  > build/crossings/mismatch.ss_cold.log 2>&1 || status=$$?; \
 	cat build/crossings/mismatch.ss_cold.log; exit $$status
+
+# datasheet plots into doc/plots, outside CI, needs matplotlib and numpy
+# Every run copies its tables out of its run folder, which the next run of the same bench empties.
+# The openloop corners therefore run one after another, beside the other benches, two runs at a time.
+DATASHEET_CONFIG  := benches/datasheet/datasheet.toml
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET_PLOTS   := doc/plots/openloop.png doc/plots/settle.png doc/plots/noise.png doc/plots/trim.png
+OPENLOOP_RUNS     := $(DATASHEET_CORNERS:%=build/datasheet/openloop.%/sim.log)
+PLOT_COMMON       := benches/datasheet/bench_table.py benches/datasheet/figure.py
+
+datasheet: netlists layout
+	rm -rf build/datasheet
+	$(MAKE) --no-print-directory -j2 datasheet-plots
+
+datasheet-plots: $(DATASHEET_PLOTS)
+
+build/datasheet/%/sim.log:
+	@mkdir -p $(@D)
+	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
+	echo "signoff sim $(DATASHEET_CONFIG) $$bench --corner $$corner --samples 0"; \
+	signoff sim $(DATASHEET_CONFIG) $$bench --corner $$corner --samples 0 > $(@D)/sim.out 2>&1 \
+	  || { cat $(@D)/sim.out; exit 1; }; \
+	cp build/signoff/datasheet.sim.$$bench/spec/$$bench/$$corner/*.dat $(@D)/ && mv $(@D)/sim.out $@
+
+build/datasheet/openloop.ss_cold/sim.log: | build/datasheet/openloop.tt/sim.log
+build/datasheet/openloop.ss_hot/sim.log: | build/datasheet/openloop.ss_cold/sim.log
+build/datasheet/openloop.ff_cold/sim.log: | build/datasheet/openloop.ss_hot/sim.log
+build/datasheet/openloop.ff_hot/sim.log: | build/datasheet/openloop.ff_cold/sim.log
+
+doc/plots/openloop.png: benches/datasheet/plot_openloop.py $(OPENLOOP_RUNS) $(PLOT_COMMON)
+	$(PYTHON) $< $@ $(foreach corner,$(DATASHEET_CORNERS),$(corner)=build/datasheet/openloop.$(corner)/openloop.dat)
+
+doc/plots/settle.png: benches/datasheet/plot_settle.py build/datasheet/settle.tt/sim.log $(PLOT_COMMON)
+	$(PYTHON) $< $@ 2p=build/datasheet/settle.tt/settle_2p.dat 0.3p=build/datasheet/settle.tt/settle_0.3p.dat
+
+doc/plots/noise.png: benches/datasheet/plot_noise.py build/datasheet/noise_sweep.tt/sim.log $(PLOT_COMMON)
+	$(PYTHON) $< $@ build/datasheet/noise_sweep.tt/noise_sweep.dat
+
+doc/plots/trim.png: benches/datasheet/plot_trim.py build/datasheet/trim_sweep.tt/sim.log $(PLOT_COMMON)
+	$(PYTHON) $< $@ build/datasheet/trim_sweep.tt/trim_sweep.dat
 
 clean:
 	rm -rf build

@@ -38,5 +38,11 @@ op
 ac dec 20 1 1g
 let gain = db((v(voutp)-v(voutn))/(v(inp)-v(inn)))
 .include $ROOT/benches/measure/open_loop.inc
+
+* gain and phase for the datasheet, written only after the measure has passed
+let phase = 180/pi*cph((v(voutp)-v(voutn))/(v(inp)-v(inn)))
+set wr_singlescale
+set wr_vecnames
+wrdata openloop.dat gain phase
 .endc
 .end

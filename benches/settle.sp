@@ -26,6 +26,8 @@ cl2 voutn 0 2p
 
 .control
 save v(voutp) v(voutn)
+set wr_singlescale
+set wr_vecnames
 foreach cload 2p 0.3p
   alter cl1 c=$cload
   alter cl2 c=$cload
@@ -33,6 +35,9 @@ foreach cload 2p 0.3p
   let vout = v(voutp)-v(voutn)
   let vcmo = (v(voutp)+v(voutn))/2
 .include $ROOT/benches/measure/settling.inc
+  let band_high = vfinal+band+0*vout
+  let band_low = vfinal-band+0*vout
+  wrdata settle_{$cload}.dat vout band_high band_low
   destroy $curplot
 end
 .endc

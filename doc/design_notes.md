@@ -158,3 +158,7 @@ Folding sources and mirror at L = 4 um, tails at 32/8 um and natives at 20/0.9 u
 ## Stage-1 loads at the edge of triode at ff_hot
 
 A later reading of the operating points found the fixed stage-1 loads at ff_hot with 0.408 V across them against a Vdsat of 0.424 V (0.401 against 0.421 V at ff and 1.71 V), while the cascodes above them kept 0.35 V. The loads run near 0.5 V of overdrive at 20 um, so they need more room than the floor gave. The floor resistor of the cascode gate went from 138 to 160 um of 1 um wide res_high_po (now 229.2 um at the kit's 1.41 um width), which lifts c by about 0.07 V. `signoff sim signoff/adc_driver.toml openloop --corner ff_hot` (extracted stage 1) went from 94.9 to 97.2 dB, with the cascodes keeping 0.22 V at ff_hot and 0.29 V at ss_cold, and noise, margins and settling moved by less than 1 %. The bias generator's two 1 um wide resistors moved to the kit's 1.41 um width at the same resistance, as the divider had.
+
+## Bench tables named after a loop variable
+
+The settle testbench first wrote its datasheet table as `wrdata settle_$cload.dat`. ngspice reads `$cload.dat` as one variable name, so it logged "cload.dat: no such variable" and wrote a file named settle_, and signoff voided the run and gave the settling row no value (`signoff sim signoff/adc_driver.toml settle --corner tt --samples 0`). The name is now written `settle_{$cload}.dat`, and the noise sweep reaches the vector of an earlier plot as `{$amp_plot}.amp_nv` for the same reason. The rerun at tt printed the same figures as before the table was added (78.7 and 85.4 ns, extracted stage 1).
