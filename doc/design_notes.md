@@ -162,3 +162,7 @@ A later reading of the operating points found the fixed stage-1 loads at ff_hot 
 ## Drift testbench trim with the search cell off
 
 The first drift testbench held the search line low through its binary search, as the trim span testbench holds it for its fixed codes. Each trial code t was then tested at t itself instead of halfway between t - 1 and t, so the search kept the last code that left the output positive rather than the nearest code. Over 20 mismatch samples at tt (`signoff sim signoff/adc_driver.toml drift --corner tt --samples 20`, extracted stage 1) every offset at 27 C after the trim was positive, from 0.2 to 227.2 uV, with codes 25 to 38. The testbench now holds the search line high through the six trials and low for the offset readings, as the controller does. The same run then gives -101.8 to 109.3 uV at 27 C and codes 26 to 39, the range of codes that the function testbench finds with the controller.
+
+## Bench tables named after a loop variable
+
+The settle testbench first wrote its datasheet table as `wrdata settle_$cload.dat`. ngspice reads `$cload.dat` as one variable name, so it logged "cload.dat: no such variable" and wrote a file named settle_, and signoff voided the run and gave the settling row no value (`signoff sim signoff/adc_driver.toml settle --corner tt --samples 0`). The name is now written `settle_{$cload}.dat`, and the noise sweep reaches the vector of an earlier plot as `{$amp_plot}.amp_nv` for the same reason. The rerun at tt printed the same figures as before the table was added (78.7 and 85.4 ns, extracted stage 1).
