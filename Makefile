@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test table-test test signoff crossings mismatch datasheet datasheet-plots clean
+.PHONY: all netlists layout function measure-test table-test model-test test signoff crossings mismatch datasheet datasheet-plots clean
 
 all: netlists logic-build function
 
@@ -34,8 +34,12 @@ measure-test:
 table-test:
 	$(PYTHON) tests/run_bench_table.py
 
+# known-answer runs of the model's fit, its figures and the Icarus model
+model-test:
+	$(PYTHON) tests/run_model_tests.py
+
 # everything from source, the controller and measurement tests, then sign-off on every configuration
-test: netlists logic-test measure-test table-test signoff
+test: netlists logic-test measure-test table-test model-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \
