@@ -166,3 +166,15 @@ The first drift testbench held the search line low through its binary search, as
 ## Bench tables named after a loop variable
 
 The settle testbench first wrote its datasheet table as `wrdata settle_$cload.dat`. ngspice reads `$cload.dat` as one variable name, so it logged "cload.dat: no such variable" and wrote a file named settle_, and signoff voided the run and gave the settling row no value (`signoff sim signoff/adc_driver.toml settle --corner tt --samples 0`). The name is now written `settle_{$cload}.dat`, and the noise sweep reaches the vector of an earlier plot as `{$amp_plot}.amp_nv` for the same reason. The rerun at tt printed the same figures as before the table was added (78.7 and 85.4 ns, extracted stage 1).
+
+## Model stages fitted node by node
+
+The first fit of the model read each stage's output node alone: a test current into the node gave its conductance and capacitance, and the stage's voltage gain gave its transconductance. At tt (`signoff sim signoff/adc_driver.toml model --corner tt`, extracted stage 1) the model's unity-gain bandwidth came out 11.7 % below the transistors' 49.9 MHz. The node capacitances read that way hold each following stage's gate-drain capacitance multiplied by that stage's gain in the uncompensated amplifier (node a read 4.2 pF at 1 MHz and 1.4 pF above 10 MHz), and the fit lost the input pair's feedthrough into stage 1's output and the delays of stages 2 and 3. The testbench now drives each of the three nodes in turn and inverts the whole impedance matrix. Its admittance matrix is constant from 1 kHz to 300 MHz within 1 % and gives the feedback capacitance across each stage, a delay of 0.10 ns for stage 2 and 0.34 ns for stage 3, and 0.31 pF of feedthrough. The model carries all of them and lands within 2.0 % of the transistors at every corner.
+
+## Model's open-loop sweep held off its operating point
+
+The model's open-loop sweep first read 41.6 MHz at tt against 44.9 MHz from the closed form of the same node equations. The mid-code trim step (one unit, -116 uV at tt) sat at the open-loop input with nothing to balance it, so the output drifted into its polynomial during the sweep and the gain fell with each later frequency. The transistor testbench closes its loop at dc through inductors. The model testbench now cancels the trim step at the input, and the sweep agrees with the closed form within 0.1 %.
+
+## Dc sweep points from the transient waveform
+
+The model's dc transfer sweep first used one source for the sweep and for the transient step, written `dc 0 pwl(0 -1 ...)`. Isolated points of the sweep came back with the output of an input of -1 V (0.9948 V at inputs of -0.2 and -0.3 V). Every point of this circuit needs gmin stepping, and the stepped solution starts from the source's waveform at time zero. The step is now a separate series source that is 0 V at dc. Each point still costs about a second, so the sweep uses 13 points within 0.9 V and two points near each end for the output limits.
