@@ -31,7 +31,7 @@ measure-test:
 	tests/run_measure.sh
 
 # everything from source, the controller and measurement tests, then sign-off on every configuration
-test: netlists logic-test measure-test signoff
+test: netlists logic-test logic-count-test measure-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \

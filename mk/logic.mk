@@ -30,3 +30,9 @@ logic-test: logic-build
 	grep -E '^(FAIL|trim_code|load_code|failures)' build/trim_ctrl_cosim.log; \
 	if [ $$status -ne 0 ]; then echo "trim_ctrl_cosim: ngspice exited with $$status"; exit 1; fi; \
 	grep -q '^failures = 0$$' build/trim_ctrl_cosim.log || { echo "trim_ctrl_cosim: no clean failure count"; exit 1; }
+
+# Known-answer runs of the count reader in the controller's sign-off bench
+.PHONY: logic-count-test
+
+logic-count-test:
+	tests/run_logic_counts.sh

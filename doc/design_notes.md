@@ -158,3 +158,11 @@ Folding sources and mirror at L = 4 um, tails at 32/8 um and natives at 20/0.9 u
 ## Stage-1 loads at the edge of triode at ff_hot
 
 A later reading of the operating points found the fixed stage-1 loads at ff_hot with 0.408 V across them against a Vdsat of 0.424 V (0.401 against 0.421 V at ff and 1.71 V), while the cascodes above them kept 0.35 V. The loads run near 0.5 V of overdrive at 20 um, so they need more room than the floor gave. The floor resistor of the cascode gate went from 138 to 160 um of 1 um wide res_high_po (now 229.2 um at the kit's 1.41 um width), which lifts c by about 0.07 V. `signoff sim signoff/adc_driver.toml openloop --corner ff_hot` (extracted stage 1) went from 94.9 to 97.2 dB, with the cascodes keeping 0.22 V at ff_hot and 0.29 V at ss_cold, and noise, margins and settling moved by less than 1 %. The bias generator's two 1 um wide resistors moved to the kit's 1.41 um width at the same resistance, as the divider had.
+
+## Trim bench unstable at a long model step
+
+At a 30 ns model step the trim bench missed 45 checks, with trims ending at codes that had no relation to the offset, while the same bench at 20 ns passed. The bench closes the gain-of-one loop one step late, because the model reads its inputs once a step, and that delay sits inside a loop that crosses over near 25 MHz. A 16-code step of the model alone in that loop still rang 2 us later at 20 ns, and at 30 ns it grew into an oscillation of about 0.75 V peak. The bench now runs at 5 ns, where the same step settles within 0.5 us, well before the strobe 7 us after each code change. These runs used the parameters that `signoff sim signoff/adc_driver.toml model --corner tt` fitted (extracted stage 1), with the bench run alone in vvp.
+
+## Outputs unknown after a reset given at time zero
+
+In the first reset bench, the controller held in reset from time zero kept every output unknown until its first clock edge at 500 ns (35 unknown outputs counted). Its rst_n was given its low level in the declaration, which raises no edge, so the asynchronous reset branch never ran before the clock did. The controller is not at fault. The bench now leaves that rst_n undriven at power-up and pulls it low 1 ns later, as a power-on reset would.
