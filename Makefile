@@ -39,7 +39,7 @@ model-test:
 	$(PYTHON) tests/run_model_tests.py
 
 # everything from source, the controller and measurement tests, then sign-off on every configuration
-test: netlists logic-test measure-test table-test model-test signoff
+test: netlists logic-test logic-count-test measure-test table-test model-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \

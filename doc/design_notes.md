@@ -178,3 +178,11 @@ The model's open-loop sweep first read 41.6 MHz at tt against 44.9 MHz from the 
 ## Dc sweep points from the transient waveform
 
 The model's dc transfer sweep first used one source for the sweep and for the transient step, written `dc 0 pwl(0 -1 ...)`. Isolated points of the sweep came back with the output of an input of -1 V (0.9948 V at inputs of -0.2 and -0.3 V). Every point of this circuit needs gmin stepping, and the stepped solution starts from the source's waveform at time zero. The step is now a separate series source that is 0 V at dc. Each point still costs about a second, so the sweep uses 13 points within 0.9 V and two points near each end for the output limits.
+
+## Trim bench unstable at a long model step
+
+At a 30 ns model step the trim bench missed 45 checks, with trims ending at codes that had no relation to the offset, while the same bench at 20 ns passed. The bench closes the gain-of-one loop one step late, because the model reads its inputs once a step, and that delay sits inside a loop that crosses over near 25 MHz. A 16-code step of the model alone in that loop still rang 2 us later at 20 ns, and at 30 ns it grew into an oscillation of about 0.75 V peak. The bench now runs at 5 ns, where the same step settles within 0.5 us, well before the strobe 7 us after each code change. These runs used the parameters that `signoff sim signoff/adc_driver.toml model --corner tt` fitted (extracted stage 1), with the bench run alone in vvp.
+
+## Outputs unknown after a reset given at time zero
+
+In the first reset bench, the controller held in reset from time zero kept every output unknown until its first clock edge at 500 ns (35 unknown outputs counted). Its rst_n was given its low level in the declaration, which raises no edge, so the asynchronous reset branch never ran before the clock did. The controller is not at fault. The bench now leaves that rst_n undriven at power-up and pulls it low 1 ns later, as a power-on reset would.
