@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test test signoff crossings mismatch clean
+.PHONY: all netlists layout function measure-test flow flow-test test signoff crossings mismatch clean
 
 all: netlists logic-build function
 
@@ -30,8 +30,16 @@ function: netlists logic-build layout
 measure-test:
 	tests/run_measure.sh
 
-# everything from source, the controller and measurement tests, then sign-off on every configuration
-test: netlists logic-test measure-test signoff
+# trim controller through the stock OpenROAD flow, about 2 CPU-minutes
+flow:
+	flow/run.sh
+
+# known-answer runs of the flow's report reader
+flow-test:
+	tests/run_flow_figures.sh
+
+# everything from source, the controller, measurement and flow-reader tests, then sign-off on every configuration
+test: netlists logic-test measure-test flow-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \

@@ -158,3 +158,11 @@ Folding sources and mirror at L = 4 um, tails at 32/8 um and natives at 20/0.9 u
 ## Stage-1 loads at the edge of triode at ff_hot
 
 A later reading of the operating points found the fixed stage-1 loads at ff_hot with 0.408 V across them against a Vdsat of 0.424 V (0.401 against 0.421 V at ff and 1.71 V), while the cascodes above them kept 0.35 V. The loads run near 0.5 V of overdrive at 20 um, so they need more room than the floor gave. The floor resistor of the cascode gate went from 138 to 160 um of 1 um wide res_high_po (now 229.2 um at the kit's 1.41 um width), which lifts c by about 0.07 V. `signoff sim signoff/adc_driver.toml openloop --corner ff_hot` (extracted stage 1) went from 94.9 to 97.2 dB, with the cascodes keeping 0.22 V at ff_hot and 0.29 V at ss_cold, and noise, margins and settling moved by less than 1 %. The bias generator's two 1 um wide resistors moved to the kit's 1.41 um width at the same resistance, as the divider had.
+
+## Per-corner slack missing from the controller flow
+
+The first complete run of `flow/run.sh` stopped in the flow's final report with STA-0562, raised by our hook that writes the worst slack of each corner. The OpenROAD on this machine has no -corner option on report_worst_slack, because its timer now calls corners scenes. The hook now writes `report_checks -path_delay max` and `min` with `-scenes slow` or `fast` and `-format slack_only`, one report for each check and corner, and flow/figures.py takes the least slack over every path group in them.
+
+## Synchroniser inputs left unconstrained
+
+In the routed controller, check_setup listed trim_start, load and code_in without an input delay, and the eight first synchroniser flops behind them as unconstrained endpoints. The set_max_delay bound from an unclocked port had reached only the recovery checks of rst_n. Each asynchronous input now has a zero input delay against the mean clock arrival, so the 5 ns bound applies to its path, and hold stays unchecked. With that, `signoff sim signoff/adc_driver.toml flow --corner tt` (routed layout, the flow's own extraction, slow and fast Liberty with a 5 % derate) reads 0.336 ns of setup slack, 0.198 ns of hold slack and no violation, and check_setup is clean.
