@@ -15,7 +15,10 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # The flow's make must not see the flags of a make that started this script.
+# A short TMPDIR is set because yosys-abc can hang on a long one when TERM is
+# unset, as it is in CI.
 unset MAKEFLAGS MFLAGS MAKELEVEL
+export TMPDIR=/tmp
 
 flow_make() {
   make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
