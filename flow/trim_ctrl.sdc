@@ -23,11 +23,12 @@ set analog_outputs [get_ports {code[*] busy search cmp_en az sample strobe}]
 # comparator decision
 # strobe rises at the edge that starts the decide cycle and cmp is taken at
 # the edge that ends it. The late budget is the strobe's own 2 ns output
-# budget, a buf_2 each way (about 0.5 ns together at the slow corner) and the
-# latch's resolve time (1.98 ns at worst in the comparator testbench), rounded
-# up to 5 ns. The early budget covers the end of a trim, where cmp_en falls
-# on the capturing edge and the comparator forces cmp low through its output
-# gates and both buffers, which takes well over 0.2 ns at the fast corner.
+# budget, a buf_2 each way (about 0.3 ns each in the slow Liberty at 12 fF)
+# and the latch's resolve time (1.98 ns at worst in the comparator testbench),
+# rounded up to 5 ns. The early budget covers the end of a trim, where cmp_en
+# falls on the capturing edge and the comparator forces cmp low through its
+# output gates and both buffers. The cmp_en flop's clock-to-output alone is
+# about 0.2 ns at the fast corner.
 set_input_delay {*}$outside -max 5.0 [get_ports cmp]
 set_input_delay {*}$outside -min 0.2 [get_ports cmp]
 
