@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test table-test model-test test signoff crossings mismatch datasheet datasheet-plots clean
+.PHONY: all netlists layout function measure-test table-test model-test flow flow-test test signoff crossings mismatch datasheet datasheet-plots clean
 
 all: netlists logic-build function
 
@@ -38,8 +38,16 @@ table-test:
 model-test:
 	$(PYTHON) tests/run_model_tests.py
 
-# everything from source, the controller and measurement tests, then sign-off on every configuration
-test: netlists logic-test logic-count-test measure-test table-test model-test signoff
+# trim controller through the stock OpenROAD flow, about 2 CPU-minutes
+flow:
+	flow/run.sh
+
+# known-answer runs of the flow's report reader
+flow-test:
+	tests/run_flow_figures.sh
+
+# everything from source, the controller, measurement, model and flow-reader tests, then sign-off on every configuration
+test: netlists logic-test logic-count-test measure-test table-test model-test flow-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \

@@ -186,3 +186,11 @@ At a 30 ns model step the trim bench missed 45 checks, with trims ending at code
 ## Outputs unknown after a reset given at time zero
 
 In the first reset bench, the controller held in reset from time zero kept every output unknown until its first clock edge at 500 ns (35 unknown outputs counted). Its rst_n was given its low level in the declaration, which raises no edge, so the asynchronous reset branch never ran before the clock did. The controller is not at fault. The bench now leaves that rst_n undriven at power-up and pulls it low 1 ns later, as a power-on reset would.
+
+## Per-corner slack missing from the controller flow
+
+The first complete run of `flow/run.sh` stopped in the flow's final report with STA-0562, raised by our hook that writes the worst slack of each corner. The OpenROAD on this machine has no -corner option on report_worst_slack, because its timer now calls corners scenes. The hook now writes `report_checks -path_delay max` and `min` with `-scenes slow` or `fast` and `-format slack_only`, one report for each check and corner, and flow/figures.py takes the least slack over every path group in them.
+
+## Synchroniser inputs left unconstrained
+
+In the routed controller, check_setup listed trim_start, load and code_in without an input delay, and the eight first synchroniser flops behind them as unconstrained endpoints. The set_max_delay bound from an unclocked port had reached only the recovery checks of rst_n. Each asynchronous input now has a zero input delay against the mean clock arrival, so the 5 ns bound applies to its path, and hold stays unchecked. With that, `signoff sim signoff/adc_driver.toml flow --corner tt` (routed layout, the flow's own extraction, slow and fast Liberty with a 5 % derate) reads 0.336 ns of setup slack, 0.198 ns of hold slack and no violation, and check_setup is clean.
