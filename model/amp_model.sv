@@ -17,6 +17,7 @@ module amp_model #(
     input  real        vinp,
     input  real        vinn,
     input  logic [5:0] code,
+    input  logic       search,          // the DAC's search cell, half a code step down
     input  real        offset,          // own input offset of this instance, V
     input  real        load_g,          // resistive load of each output, S
     input  real        load_v,          // differential voltage at the far end of that load
@@ -39,7 +40,7 @@ module amp_model #(
     real cm1, rz1, cm2, rz2;            // outer and inner Miller branches
     real i1max;                         // largest stage-1 output current, A
     real noise_density;                 // input noise, V/rtHz
-    real trim_unit;                     // half the input-referred trim step, V
+    real trim_unit;                     // half the input-referred code step, V, also the search cell's step
     real out_cm, out_max, out_min;      // output common mode and differential limits, V
     real k2, k3, k4, k5;                // output polynomial
 
@@ -257,7 +258,7 @@ module amp_model #(
         end
 
         input_now = vinp - vinn;
-        differential = input_now + offset + trim_unit * (2.0 * code - 63.0);
+        differential = input_now + offset + trim_unit * (2.0 * code - 63.0 - (search ? 1.0 : 0.0));
         if (noise_on) differential = differential + input_noise();
         drive = saturate(gm1 * differential, i1max);
         inject = load_g * load_v;

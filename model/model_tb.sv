@@ -11,7 +11,7 @@ module model_tb;
     wire  real voutp, voutn;
 
     amp_model #(.LOAD_F(2e-12)) dut (
-        .vinp, .vinn, .code(6'd32), .offset, .load_g, .load_v, .noise_on, .step_ns, .voutp, .voutn
+        .vinp, .vinn, .code(6'd32), .search(1'b0), .offset, .load_g, .load_v, .noise_on, .step_ns, .voutp, .voutn
     );
 
     // Feedback network and trim step from the parameter file

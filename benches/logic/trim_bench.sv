@@ -42,21 +42,17 @@ module trim_bench;
 
     // Amplifier in its gain of -1 loop
     // Both driver inputs sit at the source common mode, so the source adds
-    // nothing to the summing nodes. The model has no search input, so the
-    // search cell's half step (trial t tested halfway between t - 1 and t) is
-    // added through the offset input while search is high.
+    // nothing to the summing nodes.
     real  rin, rf, rsource, trim_unit;
     real  offset_v = 0.0;
-    real  model_offset, vinp, vinn, load_v, summing;
+    real  vinp, vinn, load_v, summing;
     real  load_g = 0.0;
     wire  real voutp, voutn;
 
     amp_model #(.LOAD_F(2e-12)) amplifier (
-        .vinp, .vinn, .code, .offset(model_offset), .load_g, .load_v, .noise_on(1'b0),
+        .vinp, .vinn, .code, .search, .offset(offset_v), .load_g, .load_v, .noise_on(1'b0),
         .step_ns, .voutp, .voutn
     );
-
-    always @* model_offset = offset_v - (search === 1'b1 ? trim_unit : 0.0);
 
     always @(voutp or voutn) begin
         summing = (voutp - voutn) * (rin + rsource) / (rin + rsource + rf);
