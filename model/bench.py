@@ -223,7 +223,7 @@ def fit_parameters(work, probes):
 
 def model_figures(work):
     """Unity-gain bandwidth and THD of the model, each from a run of the model."""
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(work / "model.vvp"),
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-o", str(work / "model.vvp"),
                             str(ROOT / "model/amp_model.sv"), str(ROOT / "model/model_tb.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:

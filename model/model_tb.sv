@@ -14,30 +14,11 @@ module model_tb;
         .vinp, .vinn, .code(6'd32), .search(1'b0), .offset, .load_g, .load_v, .noise_on, .step_ns, .voutp, .voutn
     );
 
-    // Feedback network and trim step from the parameter file
+    // Loop values from the parameter file
 
     real rin, rf, rsource, trim_unit;
 
-    task automatic read_network(input string path);
-        integer fd, found;
-        string  line, name;
-        real    value;
-        int     seen = 0;
-
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "model_tb: cannot open %s", path);
-        while ($fgets(line, fd)) begin
-            found = $sscanf(line, "%s %f", name, value);
-            if (found == 2) begin
-                if (name == "rin") begin rin = value; seen++; end
-                if (name == "rf") begin rf = value; seen++; end
-                if (name == "rsource") begin rsource = value; seen++; end
-                if (name == "trim_unit") begin trim_unit = value; seen++; end
-            end
-        end
-        $fclose(fd);
-        if (seen != 4) $fatal(1, "model_tb: %s lacks rin, rf, rsource or trim_unit", path);
-    endtask
+    `include "loop_values.svh"
 
     // Open-loop gain at one frequency
     // The inputs carry a 1 mV differential tone. After 8 periods, the input and
@@ -119,7 +100,7 @@ module model_tb;
 
         if (!$value$plusargs("model_parameters=%s", path)) $fatal(1, "model_tb: no +model_parameters");
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode");
-        read_network(path);
+        read_loop_values(path, rin, rf, rsource, trim_unit);
         #(step_ns / 2.0);
 
         if (mode == "openloop") begin

@@ -198,7 +198,8 @@ class Model(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         cls.work = Path(cls.folder.name)
-        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(cls.work / "model.vvp"),
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"),
+                                "-o", str(cls.work / "model.vvp"),
                                 str(ROOT / "model/amp_model.sv"), str(ROOT / "model/model_tb.sv")],
                                capture_output=True, text=True)
         if build.returncode != 0:

@@ -13,7 +13,7 @@ echo "model fitted at corner ${SIGNOFF_CORNER:-unnamed}"
 python3 model/bench.py --parameters-only || fail "the model fit failed"
 
 # Builds
-iverilog -g2012 -Wall -s trim_bench -o "$work/trim_bench.vvp" \
+iverilog -g2012 -Wall -I model -s trim_bench -o "$work/trim_bench.vvp" \
   benches/logic/trim_bench.sv benches/logic/comparator_model.sv model/amp_model.sv rtl/trim_ctrl.sv \
   || fail "iverilog failed on the trim bench"
 iverilog -g2012 -Wall -s reset_bench -o "$work/reset_bench.vvp" \

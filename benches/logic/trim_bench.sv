@@ -70,26 +70,10 @@ module trim_bench;
 
     // Parameter file
 
-    task automatic read_parameters(input string path);
-        integer fd, found;
-        string  line, name;
-        real    value;
-        int     seen = 0;
+    `include "loop_values.svh"
 
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "trim_bench: cannot open %s", path);
-        while ($fgets(line, fd)) begin
-            found = $sscanf(line, "%s %f", name, value);
-            if (found == 2) begin
-                if (name == "rin") begin rin = value; seen++; end
-                if (name == "rf") begin rf = value; seen++; end
-                if (name == "rsource") begin rsource = value; seen++; end
-                if (name == "trim_unit") begin trim_unit = value; seen++; end
-            end
-        end
-        $fclose(fd);
-        if (seen != 4) $fatal(1, "trim_bench: %s lacks rin, rf, rsource or trim_unit", path);
-        if (trim_unit == 0.0 || rin <= 0.0 || rf <= 0.0) $fatal(1, "trim_bench: %s has no usable network", path);
+    task automatic read_parameters(input string path);
+        read_loop_values(path, rin, rf, rsource, trim_unit);
         load_g = 1.0 / rf;
     endtask
 
