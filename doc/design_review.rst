@@ -21,7 +21,8 @@ names the test or run that now covers it.
      - high
      - The search cell feeds side 2 during the search, so trial t is tested halfway between t - 1 and t.
      - Icarus test ``tests/trim_ctrl_tb.sv`` (offset swept in 0.05 LSB steps of both signs, final code must be the
-       nearest); the function bench's offset row.
+       nearest); the logic bench's 44 trims around the fitted model (logic_bench row); the function bench's offset
+       row.
    * - R2
      - With the amplifier inputs shorted for the trim, the offset from resistor ratio mismatch across the 0.15 V
        between source and amplifier common modes was never seen, leaving about 0.4 mV rms.

@@ -2,7 +2,9 @@
 
 The adc_driver is a trimmed, fully differential driver for the 12-bit SAR ADC of a 1.8 V microcontroller, built on SKY130 (sky130A). It drives the SAR's 2 pF sampling capacitors at a gain of -1, from a source common mode of 0.6 V to an output common mode of 0.9 V. The amplifier has three stages with reversed nested Miller compensation (RNMC) and a common-mode definition in every stage. A 6-bit current DAC trims the input offset, and a SystemVerilog controller runs the production trim as a binary search on the output sign through an auto-zeroed comparator.
 
-Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, except `ip/trim_dac.spice`, which `ip/trim_dac.py` types out. The first stage and its trim DAC are drawn by `layout/stage1.py` (`make layout`), and `signoff run signoff/stage1.toml` checks the drawing (DRC, LVS and extraction). Every amplifier testbench simulates that extracted layout in place of their schematics.
+Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, except `ip/trim_dac.spice`, which `ip/trim_dac.py` types out. The first stage and its trim DAC are drawn by `layout/stage1.py` (`make layout`), and `signoff run signoff/stage1.toml` checks the drawing (DRC, LVS and extraction). Every amplifier testbench simulates that extracted layout in place of their schematics. A real-number SystemVerilog model of the amplifier (`model/amp_model.sv`) is fitted from block simulations at each corner, and the controller goes through the PDK's stock OpenROAD flow (`flow/run.sh`).
+
+The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -35,7 +37,8 @@ Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, 
 | comparator | ip/comparator.spice | input switches, two offset-stored preamplifier stages, StrongARM latch and SR latch |
 | amp | ip/amp.spice | the three stages, both common-mode amplifiers, Cm1 (2.5 pF) and Cm2 (2.6 pF) with their nulling resistors |
 | adc_driver | ip/adc_driver.spice | amp, feedback, bias, comparator and a kit buffer (sky130_fd_sc_hd__buf_2) on every logic line |
-| trim_ctrl | rtl/trim_ctrl.sv | trim sequencer and code register |
+| trim_ctrl | rtl/trim_ctrl.sv | trim sequencer and code register, routed by flow/run.sh |
+| amp_model | model/amp_model.sv | real-number model of amp: node equations of the three stages and both Miller branches, slew, noise, trim, output curve (parameters fitted by model/bench.py) |
 
 ## Ports
 
@@ -57,7 +60,7 @@ The code register is volatile, so a stored code must be restored after every pow
 
 ## Results
 
-These figures come from the run `signoff run signoff/adc_driver.toml` in the last clean-clone CI run of this revision (`bash .ci/run`), over the five corners of the sign-off configuration (tt; ss and ff at 1.71 V and -40 C or 85 C, with the passives' matching corners). In every testbench, stage 1 and its trim DAC are the extracted layout (`layout/stage1.py`, extracted by signoff with its capacitance), and every other block is the schematic with junction areas and estimated wire loads. Only the trim DAC's own start-up testbench runs the DAC's schematic. The offset rows use 20 fixed-seed mismatch samples at each corner.
+These figures come from the run `signoff run signoff/adc_driver.toml` in the last clean-clone CI run of this revision (`bash .ci/run`), over the five corners of the sign-off configuration (tt at 1.80 V and 27 C; ss at 1.71 V and ff at 1.89 V, each at -40 C and 85 C, with the passives' matching corners). In every testbench, stage 1 and its trim DAC are the extracted layout (`layout/stage1.py`, extracted by signoff with its capacitance), and every other block is the schematic with junction areas and estimated wire loads. Only the trim DAC's own start-up testbench runs the DAC's schematic. The offset rows use 20 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -73,25 +76,47 @@ These figures come from the run `signoff run signoff/adc_driver.toml` in the las
 | settled output error after power-up and trim | at most 1 mV | 0.25 to 0.73 mV | ff_cold | extracted stage 1 | met |
 | output common-mode error, -1 V to +1 V differential output, vcm 0.85 to 0.95 V (the project's own row) | at most 10 mV | 0.70 to 2.54 mV | ss_hot | extracted stage 1 | met |
 | trim DAC current within 1 % after a 2 us supply ramp (the project's own row) | at most 12 us | 8.4 to 10.5 us | ss_hot | DAC schematic | met |
+| model unity-gain bandwidth against the transistors' | at most 15 % | 1.6 to 2.0 % | ss_cold | model fitted on extracted stage 1 | met |
+| controller bench around the model, failures | 0 | 0 | | model at tt, RTL | met |
+| unknown controller outputs after reset, Icarus | 0 | 0 | | RTL | met |
+| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.336 ns | | routed controller | met |
+| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.198 ns | | routed controller | met |
+| routing, DRC and antenna violations of the controller | 0 | 0 | | routed controller | met |
+| THD at 1 Vpp differential and 100 kHz, closed loop (stretch) | at most -80 dBc | -89.0 to -81.2 dBc | ss_hot | model | met |
 | input offset before trim, sigma of 20 samples | reported | 0.72 to 0.73 mV | | extracted stage 1 | |
 | closed-loop output noise at 100 kHz, resistors included | reported | 30.7 to 42.0 nV/rtHz | | extracted stage 1 | |
+| offset drift from -40 to 85 C after a trim at 27 C, 20 samples at tt | reported | 0.03 to 0.68 uV/C (mean 0.28) | | extracted stage 1 | |
 
 The drawn first stage alone is judged by `signoff run signoff/stage1.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and an input noise of 10.9 to 15.0 nV/rtHz at 100 kHz (at most 18) with the trim DAC at mid-code and the second stage as its load, worst at ff_hot, on the extracted layout. The layout is 220 by 392 um (`doc/stage1_layout.png`).
 
 The largest pre-trim offset over the 100 mismatch samples of that run is 1.54 mV (ff_cold), against a trim span of at least 6.94 mV each side, so the worst sample leaves 5.4 mV of the span unused, and the span covers 9.5 pre-trim sigmas. The trimmed codes lie between 26 and 39.
 
-The model, the controller's sign-off bench and flow, and the drift bench are not built yet, so their rows have no figure. Rows that are not yet met, and parts that are not yet built, are listed with their figure and reason in `signoff/pending`, which CI prints.
+Every row of the specification is met at every corner. The only items in `signoff/pending`, which CI prints, are two figures of the project's own that `make mismatch` records outside CI (see below).
 
-The runs at the crossings of the specification's ranges and over mismatch at ss_cold are kept in `doc/crossings.md`.
+The runs at the crossings of the specification's ranges and over mismatch at ss_cold are kept in `doc/crossings.md`. Over 20 mismatch samples at ss_cold the output common-mode error reaches 70 mV (project row 10 mV) and the settled output error 3.7 mV (1 mV). The first comes from mismatch in the DDA's folding sources, the second is gain error of the res_high_po ratio, which the offset trim cannot remove.
+
+## Model, controller and drift
+
+The model bench (`model/bench.py`, bench `model`) fits the model at each corner from three simulations of the blocks. The amplifier with its Miller branches taken out is driven at its input and by a test current into each stage output in turn, and the inverse of that impedance matrix gives each stage's transconductance, delay and feedback capacitance and each node's conductance and capacitance. The compensation and feedback parts are simulated alone, and the driver's dc transfer, 2 V step, trim end codes and input noise give the output polynomial, swing, slew, trim step and noise density. The bench then runs the model in Icarus for its open-loop unity-gain bandwidth and its THD at 100 kHz. `tests/run_model_tests.py` checks the fit against a known network, the figures against known signals, and the Icarus model against the closed form of its own equations.
+
+The controller bench (`benches/logic/run.sh`, bench `logic`) fits the model at tt and runs 44 trims of `rtl/trim_ctrl.sv` around it with a behavioural comparator, over offsets of both signs and beyond the span, checking each final code, restores, a load and a start while busy, and the output sequence. Its reset bench counts unknown outputs of four controllers reset with the clock running and stopped. The planted fault `tests/faults/inverted_decision.patch` raises the failure count to 44.
+
+The flow (`flow/run.sh`, bench `flow`) takes the controller through the stock OpenROAD flow on sky130hd with yosys's read_slang front end to a routed block in `build/flow`. It repairs and times the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate on cells and nets. `flow/trim_ctrl.sdc` sets the 1 MHz clock and the port budgets of the analog side: cmp arrives within 5 ns of the clock, every output must reach its buffer within 2 ns, and the asynchronous inputs get a 5 ns bound with no hold check. `tests/run_flow_figures.sh` checks the report reader against known reports.
+
+The drift bench (`benches/drift.sp`) trims at 27 C by the controller's six-step search on operating points, holds the code, and reads the offset at -40, 27 and 85 C. Its figure is the spread of the three offsets over 125 C.
+
+The planted circuit fault `tests/faults/inner_miller_on_output.patch` lands the inner Miller branch on the outputs. The transistors' unity-gain bandwidth falls to 13.1 MHz at tt while the model, which carries the designed topology, stays at 50.8 MHz, so model_ugb fails (checked with `signoff sim` on a patched copy at tt).
 
 ## Build and test
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Icarus Verilog (iverilog, vvp), yosys, Magic, netgen and KLayout. The layout script runs under the Python named by PYTHON_EXE (default /opt/eda/bin/python3), which must have the klayout module. The sky130A PDK must be under $PDK_ROOT.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Icarus Verilog (iverilog, vvp), yosys, OpenROAD, Magic, netgen and KLayout, and OpenROAD-flow-scripts under $FLOW_HOME. The layout script runs under the Python named by PYTHON_EXE (default /opt/eda/bin/python3), which must have the klayout module. The model's fit and the test scripts need Python 3 with NumPy, the flow needs PyYAML, and `make datasheet` needs matplotlib (the Debian packages python3-numpy, python3-yaml and python3-matplotlib). The sky130A PDK must be under $PDK_ROOT.
 
 ```
 make            # builds the controller and the drawn first stage, and runs the whole circuit at the typical corner
-make test       # builds everything, runs the controller's Icarus test and the measurement runs, then signoff run on each configuration
+make test       # builds everything, runs the controller's Icarus test and every known-answer test, then signoff run on each configuration
 make layout     # draws stage 1 with its trim DAC into build/layout/stage1.gds
+make flow       # routes the controller with the stock OpenROAD flow into build/flow and prints its slack and violations
+make datasheet  # reruns the benches behind the datasheet's plots and remakes doc/plots/*.png, outside CI (about 2 minutes)
 make crossings  # each block's shortest testbench at the crossing corners, outside CI (about 20 minutes)
 make mismatch   # the common-mode error and the function over 20 mismatch samples at ss_cold, outside CI
 ```
@@ -100,7 +125,9 @@ make mismatch   # the common-mode error and the function over 20 mismatch sample
 
 The last clean-clone run of `.ci/run` (8 cores, under `/usr/bin/time`) took 13.0 minutes and 98.4 core-minutes of CPU (96.9 user, 1.5 system). Almost all of it is the 105 runs of the function testbench, about a minute of CPU each with the drawn first stage extracted. On a 2-core machine the same run needs about an hour.
 
-Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain, settling, trim span, input noise, referred noise of a block, start-up time, output common-mode error and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure.
+Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain, settling, trim span, input noise, referred noise of a block, start-up time, output common-mode error, the trim search step, the box drift and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure. The scripts that compute figures outside ngspice have their own known-answer tests, all run by `make test`: `tests/run_model_tests.py` (the model's fit and figures), `tests/run_logic_counts.sh` (the controller bench's counts), `tests/run_flow_figures.sh` (the flow's slack and violations) and `tests/run_bench_table.py` (the tables behind the plots).
+
+The datasheet's plots are drawn by the scripts in `benches/datasheet` from tables that the openloop and settle benches write into their run folders, and from a noise sweep and a sweep over all 64 codes in `benches/datasheet/datasheet.toml`, which adds those two benches to the sign-off configuration for `make datasheet` only. A plot script stops with an error, and writes no PNG, when its table is missing, short or garbled.
 
 While working on one bench, run it alone at one corner:
 
@@ -110,6 +137,7 @@ signoff sim signoff/adc_driver.toml loop --corner tt --samples 0
 
 ## Documents
 
+- `doc/datasheet.md` is the datasheet, with its plots in `doc/plots`.
 - `doc/design_review.rst` keeps the faults found in the plan, their fixes and the tests that cover them.
 - `doc/design_notes.md` keeps the design failures met on the way, with cause and fix.
 - `doc/crossings.md` records the runs at the crossing corners and over mismatch at ss_cold.
