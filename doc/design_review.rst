@@ -119,8 +119,9 @@ names the test or run that now covers it.
      - The function bench waits 12 us instead of 20 us before the pre-trim offset, which needed the faster trim
        DAC reference, and its transient runs on KLU. Crossings and mismatch sweeps are make targets with their
        results recorded in the crossings record.
-     - ``.ci/run`` on a clean clone: 13.0 minutes on 8 cores and 98.4 core-minutes of CPU with the drawn first
-       stage, its DRC, LVS and extraction, and both planted faults.
+     - ``.ci/run`` on a clean clone with every part built (the drawn first stage with its DRC, LVS and
+       extraction, the model at every corner, the drift testbench, the controller's testbench and flow, and all
+       four planted faults): 17.9 minutes on 8 cores and 118.4 core-minutes of CPU.
    * - D1
      - The output common mode moves with mismatch. Over 20 samples at ss_cold the error reaches 70 mV against
        the 10 mV row (1.7 mV without mismatch), because the DDA's folding sources carry 25 uA against about
