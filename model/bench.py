@@ -182,7 +182,7 @@ def fit_parameters(work, probes):
     nodes = fit.read_columns(work / "nodes.dat", ["frequency"] + [f"{part}({name})" for name in pairs
                              for part in ("real", "imag")])
     noise = fit.read_columns(work / "noise.dat", ["frequency", "inoise_spectrum"])
-    transfer = fit.read_columns(work / "transfer.dat", ["v-sweep", "output", "stage_a", "common"])
+    transfer = fit.read_columns(work / "transfer.dat", ["v-sweep", "output", "stage_a"])
     limit_low = fit.read_columns(work / "limit_low.dat", ["v-sweep", "output"], minimum_rows=2)
     limit_high = fit.read_columns(work / "limit_high.dat", ["v-sweep", "output"], minimum_rows=2)
     step = fit.read_columns(work / "step.dat", ["time", "output"])

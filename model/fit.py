@@ -1,8 +1,14 @@
 """Model parameters of the adc_driver amplifier from its block simulations."""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
+
+# ngspice tables have one reader, the datasheet plots' own
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches/datasheet"))
+from bench_table import TableError, read_table  # noqa: E402
 
 
 class FitError(Exception):
@@ -14,34 +20,9 @@ class FitError(Exception):
 def read_columns(path, names, minimum_rows=3):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}") from error
-    if not lines:
-        raise FitError(f"{path} is empty")
-
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise FitError(f"{path} has no column {', '.join(missing)}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise FitError(f"{path}, line {number}: {len(fields)} fields for {len(header)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise FitError(f"{path}, line {number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}, line {number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < minimum_rows:
-        raise FitError(f"{path} has {len(rows)} rows, fewer than {minimum_rows}")
-
-    table = np.array(rows)
-    return {name: table[:, header.index(name)] for name in names}
+        return read_table(path, names, min_rows=minimum_rows)
+    except TableError as error:
+        raise FitError(str(error)) from error
 
 
 def read_plain(path, columns, minimum_rows=3):

@@ -73,8 +73,7 @@ option reltol=1e-5 vntol=1e-9
 dc vdif -0.9 0.9 0.15
 let output = v(voutp)-v(voutn)
 let stage_a = v(xamp.a1)-v(xamp.a2)
-let common = (v(voutp)+v(voutn))/2
-wrdata @DIR@/transfer.dat output stage_a common
+wrdata @DIR@/transfer.dat output stage_a
 
 * output limits, two points near each end of the input range
 dc vdif -2 -1.8 0.2
