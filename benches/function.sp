@@ -11,8 +11,8 @@ vcm vcm 0 pwl(0 0 2u 0.9)
 ibias 0 ibias 10u
 
 * sources through 50 Ohm: held at 0.6 V through power-up and trim, then -0.5, 0 and +0.5 V differential
-vsp sp 0 pwl(0 0 2u 0.6 68u 0.6 68.002u 0.35 71u 0.35 71.002u 0.6 74u 0.6 74.002u 0.85)
-vsn sn 0 pwl(0 0 2u 0.6 68u 0.6 68.002u 0.85 71u 0.85 71.002u 0.6 74u 0.6 74.002u 0.35)
+vsp sp 0 pwl(0 0 2u 0.6 50u 0.6 50.002u 0.35 53u 0.35 53.002u 0.6 56u 0.6 56.002u 0.85)
+vsn sn 0 pwl(0 0 2u 0.6 50u 0.6 50.002u 0.85 53u 0.85 53.002u 0.6 56u 0.6 56.002u 0.35)
 rsp sp vinp 50
 rsn sn vinn 50
 
@@ -49,7 +49,7 @@ vci0 code_in0 0 0
 
 .control
 save v(vdd) v(voutp) v(voutn) v(sp) v(sn) i(vdd) v(busy) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100n 77u
+tran 100n 59u
 .include $ROOT/benches/measure/function.inc
 .endc
 .end

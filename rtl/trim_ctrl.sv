@@ -1,5 +1,5 @@
 // A rising edge on trim_start runs the adc_driver's offset trim, a six-step
-// binary search on the comparator sign, MSB first and 8 clk cycles a bit, and
+// binary search on the comparator sign, MSB first and 5 clk cycles a bit, and
 // leaves the result in the code register that drives the trim DAC. A stored
 // code is restored by holding load high for at least 3 cycles of a running clk,
 // with code_in stable the whole time load is high. Load and trim_start are
@@ -26,10 +26,10 @@ module trim_ctrl (
     localparam logic [5:0] MID_CODE = 6'b100000;
 
     // Decision phases (cycle within a bit)
-    localparam logic [2:0] AZ_END       = 3'd4;
-    localparam logic [2:0] GAP          = 3'd5;
-    localparam logic [2:0] SAMPLE_FIRST = 3'd6;
-    localparam logic [2:0] DECIDE       = 3'd7;
+    localparam logic [2:0] AZ_END       = 3'd1;
+    localparam logic [2:0] GAP          = 3'd2;
+    localparam logic [2:0] SAMPLE_FIRST = 3'd3;
+    localparam logic [2:0] DECIDE       = 3'd4;
 
     // trim_start synchroniser and edge detect
     // These flops reset to 1, so a trim_start already high at reset release
@@ -73,8 +73,8 @@ module trim_ctrl (
 
     // Search state
     // Each output changes on the clk edge that starts the named cycle of a
-    // decision. az rises at cycle 0 and falls at cycle 5, sample rises at 6,
-    // strobe at 7, and both fall at the edge that ends cycle 7. That edge also
+    // decision. az rises at cycle 0 and falls at cycle 2, sample rises at 3,
+    // strobe at 4, and both fall at the edge that ends cycle 4. That edge also
     // takes cmp and applies the next trial code, or ends the trim after bit 0.
     logic [2:0] bit_index;
     logic [2:0] phase;
@@ -85,7 +85,7 @@ module trim_ctrl (
     assign last_bit = (bit_index == 3'd0);
 
     // cmp is taken without a synchroniser. The comparator latch resolves early
-    // in cycle 7 and the SR latch holds it past the edge that ends the cycle.
+    // in cycle 4 and the SR latch holds it past the edge that ends the cycle.
     always_comb begin
         decided = code;
         decided[bit_index] = cmp;
@@ -118,7 +118,7 @@ module trim_ctrl (
                 code <= code_in_sync;
             end
         end else begin
-            phase <= phase + 3'd1;
+            phase <= (phase == DECIDE) ? 3'd0 : phase + 3'd1;
 
             case (phase)
                 AZ_END:       az <= 1'b0;

@@ -4,7 +4,7 @@
 module trim_ctrl_tb;
 
     localparam int PERIOD       = 1000;     // ns, 1 MHz trim clock
-    localparam int TRIM_CYCLES  = 48;
+    localparam int TRIM_CYCLES  = 30;
     localparam int START_CYCLES = 3;        // trim_start edge to busy, input changing mid-cycle
     localparam int SWEEP_STEPS  = 1300;     // 0.05 u steps each side, so +-65 u
     localparam int MAX_CYCLES   = 400000;   // whole run
@@ -91,8 +91,8 @@ module trim_ctrl_tb;
 
     // Sequence monitor
     // Outputs are read mid-cycle. While busy, cycle p of decision d must show
-    // az for p = 0 to 4, nothing for p = 5, sample for p = 6 and 7 and strobe
-    // for p = 7, with the trial code held for the whole decision.
+    // az for p = 0 and 1, nothing for p = 2, sample for p = 3 and 4 and strobe
+    // for p = 4, with the trial code held for the whole decision.
     int         busy_cycles = 0;
     int         trims_done = 0;
     logic [5:0] model_code;
@@ -108,8 +108,8 @@ module trim_ctrl_tb;
         if (!monitor_on || !rst_n) begin
             busy_cycles = 0;
         end else if (busy) begin
-            p = busy_cycles % 8;
-            d = busy_cycles / 8;
+            p = busy_cycles % 5;
+            d = busy_cycles / 5;
             n = 5 - d;
 
             if (busy_cycles >= TRIM_CYCLES) begin
@@ -120,11 +120,11 @@ module trim_ctrl_tb;
                     model_code = 6'b100000;
                 if (code !== model_code)
                     fail($sformatf("decision %0d cycle %0d: code %b, expected trial %b", d, p, code, model_code));
-                if (az !== (p <= 4) || sample !== (p >= 6) || strobe !== (p == 7))
+                if (az !== (p <= 1) || sample !== (p >= 3) || strobe !== (p == 4))
                     fail($sformatf("decision %0d cycle %0d: az=%b sample=%b strobe=%b", d, p, az, sample, strobe));
                 if (search !== 1'b1 || cmp_en !== 1'b1)
                     fail($sformatf("decision %0d cycle %0d: search=%b cmp_en=%b while busy", d, p, search, cmp_en));
-                if (p == 7) begin
+                if (p == 4) begin
                     model_code[n] = cmp;
                     if (n > 0)
                         model_code[n - 1] = 1'b1;

@@ -4,7 +4,7 @@
 module trim_bench;
 
     localparam real PERIOD_NS   = 1000.0;   // 1 MHz trim clock
-    localparam int  TRIM_CYCLES = 48;
+    localparam int  TRIM_CYCLES = 30;
     localparam int  MAX_WAIT    = 80;       // cycles, any single wait
     localparam real MAX_TIME_NS = 20.0e6;
 
@@ -20,7 +20,7 @@ module trim_bench;
     // The loop below closes one model step late, because the model reads its
     // inputs once a step. That delay rings for microseconds at a 20 ns step and
     // is unstable at 30 ns, so we use 5 ns, where a code step settles within
-    // 0.5 us against the 7 us before each strobe.
+    // 0.5 us against the 4 us before each strobe.
     real step_ns = 5.0;
 
     // Controller
@@ -120,7 +120,7 @@ module trim_bench;
 
     // Outputs read mid-cycle: known always, idle lines low while busy is low,
     // busy never longer than one trim, and the code moving only at the edge
-    // that ends a decision (busy cycles 8, 16 and so on).
+    // that ends a decision (busy cycles 5, 10 and so on).
     int busy_cycles = 0;
     bit monitor_on = 1'b0;
     logic [5:0] last_code;
@@ -134,7 +134,7 @@ module trim_bench;
                 busy_cycles++;
                 if (busy_cycles == TRIM_CYCLES + 1)
                     fail($sformatf("busy high for more than %0d cycles", TRIM_CYCLES));
-                if (busy_cycles > 1 && code !== last_code && (busy_cycles - 1) % 8 != 0)
+                if (busy_cycles > 1 && code !== last_code && (busy_cycles - 1) % 5 != 0)
                     fail($sformatf("code moved from %0d to %0d in busy cycle %0d", last_code, code,
                                    busy_cycles - 1));
             end else begin

@@ -8,13 +8,13 @@ vdd vdd 0 1.8
 rload vdd 0 1.8k
 
 * output: +1.2 mV before the trim, -0.3 mV after it, then the staircase with its errors
-vop voutp 0 pwl(0 0.9012 14.5u 0.9012 15u 0.8997 68.5u 0.8997 69u {0.9+0.4975124+eneg}
-+ 71.5u {0.9+0.4975124+eneg} 72u {0.9-ezero} 74.5u {0.9-ezero} 75u {0.9-0.4975124+epos} 77u {0.9-0.4975124+epos})
+vop voutp 0 pwl(0 0.9012 14.5u 0.9012 15u 0.8997 50.5u 0.8997 51u {0.9+0.4975124+eneg}
++ 53.5u {0.9+0.4975124+eneg} 54u {0.9-ezero} 56.5u {0.9-ezero} 57u {0.9-0.4975124+epos} 59u {0.9-0.4975124+epos})
 von voutn 0 0.9
 
-* inputs: -0.5, 0 and +0.5 V differential from 68 us
-vsp sp 0 pwl(0 0.6 68u 0.6 68.002u 0.35 71u 0.35 71.002u 0.6 74u 0.6 74.002u 0.85)
-vsn sn 0 pwl(0 0.6 68u 0.6 68.002u 0.85 71u 0.85 71.002u 0.6 74u 0.6 74.002u 0.35)
+* inputs: -0.5, 0 and +0.5 V differential from 50 us
+vsp sp 0 pwl(0 0.6 50u 0.6 50.002u 0.35 53u 0.35 53.002u 0.6 56u 0.6 56.002u 0.85)
+vsn sn 0 pwl(0 0.6 50u 0.6 50.002u 0.85 53u 0.85 53.002u 0.6 56u 0.6 56.002u 0.35)
 
 * code 100110, so 38
 vc5 code5 0 1.8
@@ -39,7 +39,7 @@ foreach case 1 2 3
     alterparam epos=0.9m
     reset
   end
-  tran 100n 77u
+  tran 100n 59u
 .include ../../benches/measure/function.inc
   if abs(error_mv-$expected[$case]) < 1e-3
     echo "PASS worst error, case $case"

@@ -13,7 +13,7 @@ trim_ctrl in d_cosim: one trim against a behavioural comparator, then a restore
 vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 vrst rst_n 0 pwl(0 0 2.3u 0 2.302u {vdd})
 vstart trim_start 0 pwl(0 0 5.3u 0 5.302u {vdd} 8.3u {vdd} 8.302u 0)
-vload load 0 pwl(0 0 60.3u 0 60.302u {vdd} 64.3u {vdd} 64.302u 0)
+vload load 0 pwl(0 0 42.3u 0 42.302u {vdd} 46.3u {vdd} 46.302u 0)
 vci5 code_in5 0 0
 vci4 code_in4 0 0
 vci3 code_in3 0 0
@@ -42,7 +42,7 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d busy_d search_d cmp_en_d a
 
 .control
 save code5 code4 code3 code2 code1 code0 busy
-tran 10n 70u
+tran 10n 52u
 
 * Every figure starts at -1, which a failed measure would leave in place
 let busy_mid = -1
@@ -60,20 +60,20 @@ let load2 = -1
 let load1 = -1
 let load0 = -1
 
-meas tran busy_mid find v(busy) at = 30u
-meas tran busy_end find v(busy) at = 59u
-meas tran trim5 find v(code5) at = 59u
-meas tran trim4 find v(code4) at = 59u
-meas tran trim3 find v(code3) at = 59u
-meas tran trim2 find v(code2) at = 59u
-meas tran trim1 find v(code1) at = 59u
-meas tran trim0 find v(code0) at = 59u
-meas tran load5 find v(code5) at = 69u
-meas tran load4 find v(code4) at = 69u
-meas tran load3 find v(code3) at = 69u
-meas tran load2 find v(code2) at = 69u
-meas tran load1 find v(code1) at = 69u
-meas tran load0 find v(code0) at = 69u
+meas tran busy_mid find v(busy) at = 22u
+meas tran busy_end find v(busy) at = 41u
+meas tran trim5 find v(code5) at = 41u
+meas tran trim4 find v(code4) at = 41u
+meas tran trim3 find v(code3) at = 41u
+meas tran trim2 find v(code2) at = 41u
+meas tran trim1 find v(code1) at = 41u
+meas tran trim0 find v(code0) at = 41u
+meas tran load5 find v(code5) at = 51u
+meas tran load4 find v(code4) at = 51u
+meas tran load3 find v(code3) at = 51u
+meas tran load2 find v(code2) at = 51u
+meas tran load1 find v(code1) at = 51u
+meas tran load0 find v(code0) at = 51u
 
 * Decode
 * ngspice control lines read > and < as redirections, so gt and lt are used.
