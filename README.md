@@ -56,7 +56,7 @@ The datasheet is `doc/datasheet.md`.
 | busy | out | high while the trim runs |
 | vdd, vss | supply | 1.71 to 1.89 V, one supply for analog and logic |
 
-The code register is volatile, so a stored code must be restored after every power-up. Hold load high for at least 3 cycles of a running clk, with code_in stable for the whole time that load is high. The register follows code_in from the third clk edge after load rises. Load and trim_start are ignored while busy is high. A production trim holds both driver inputs at the source common mode for its 48 clk cycles. After power-up the trim DAC's reference needs up to 10.5 us from the start of a 2 us supply ramp to come within 1 % (dac_startup row), so trim_start must not rise before 12 us. The function testbench raises it at 14.3 us.
+The code register is volatile, so a stored code must be restored after every power-up. Hold load high for at least 3 cycles of a running clk, with code_in stable for the whole time that load is high. The register follows code_in from the third clk edge after load rises. Load and trim_start are ignored while busy is high. A production trim holds both driver inputs at the source common mode for its 30 clk cycles. After power-up the trim DAC's reference needs up to 10.5 us from the start of a 2 us supply ramp to come within 1 % (dac_startup row), so trim_start must not rise before 12 us. The function testbench raises it at 14.3 us.
 
 ## Results
 

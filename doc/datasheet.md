@@ -46,11 +46,11 @@ The code register is volatile, so a code must be trimmed or restored after every
 | Sequence | Timing |
 |---|---|
 | trim_start, synchronised | high and then low for at least 2 clk cycles each; busy rises on the third clk edge after the rising edge |
-| production trim | 48 clk cycles (6 bits of 8 cycles, 48 us at 1 MHz), both driver inputs held at the source common mode |
+| production trim | 30 clk cycles (6 bits of 5 cycles, 30 us at 1 MHz), both driver inputs held at the source common mode |
 | restore | load high for at least 3 cycles of a running clk, code_in stable while load is high; code follows from the third clk edge after load rises |
 | while busy | load and trim_start are ignored |
 
-Each bit of the trim auto-zeroes the comparator for its first 5 cycles, samples from the 7th, strobes in the 8th and takes the decision at its end. During the search the DAC's search cell subtracts half a code step, so trial code t is tested halfway between t - 1 and t and the search ends on the nearest code.
+Each bit of the trim auto-zeroes the comparator for its first 2 cycles, samples from the 4th, strobes in the 5th and takes the decision at its end. During the search the DAC's search cell subtracts half a code step, so trial code t is tested halfway between t - 1 and t and the search ends on the nearest code.
 
 ## Electrical characteristics
 
