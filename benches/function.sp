@@ -16,6 +16,10 @@ vsn sn 0 pwl(0 0 2u 0.6 50u 0.6 50.002u 0.85 53u 0.85 53.002u 0.6 56u 0.6 56.002
 rsp sp vinp 50
 rsn sn vinn 50
 
+* replica of one feedback resistor at about its working voltage, for the ideal gain at the corner
+vreplica replica 0 0.15
+XRREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=21.1
+
 * trim clock, reset and start, 2 ns edges
 vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 vrst rst_n 0 pwl(0 0 3.3u 0 3.302u {vdd})
@@ -48,7 +52,7 @@ vci0 code_in0 0 0
 .model to_analog dac_bridge out_low = 0 out_high = {vdd} out_undef = 0 t_rise = 0.5n t_fall = 0.5n
 
 .control
-save v(vdd) v(voutp) v(voutn) v(sp) v(sn) i(vdd) v(busy) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(voutp) v(voutn) v(sp) v(sn) i(vdd) v(replica) i(vreplica) v(busy) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 100n 59u
 .include $ROOT/benches/measure/function.inc
 .endc

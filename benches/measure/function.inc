@@ -16,8 +16,17 @@ meas tran power avg supply_power from=48u to=50u
 let power_mw = power*1e3
 echo "power_mw = $&power_mw"
 
-* worst staircase error against -Rf/(Rin+Rs)
-let ideal = -10k/(10k+50)
+* worst staircase error against -Rf/(Rin+Rs), with R read from the bench's replica feedback resistor
+* R moves by about 14 % over the resistor corners, so a nominal R would put up to 0.4 mV of the
+* 50 Ohm source's share into the error.
+meas tran replica_volts avg v(replica) from=48u to=50u
+meas tran replica_amps avg i(vreplica) from=48u to=50u
+let resistor = abs(replica_volts/replica_amps)
+if (resistor lt 1k) or (resistor gt 100k)
+  echo "Error: the replica resistor reads $&resistor Ohm"
+  quit 1
+end
+let ideal = -resistor/(resistor+50)
 meas tran outneg avg vout from=52u to=53u
 meas tran inneg avg vin from=52u to=53u
 meas tran outzero avg vout from=55u to=56u
