@@ -105,6 +105,13 @@ xswvcmn vcm g1n vcmon vcmonb vdd vss comparator_switch
 
 * stage 1, output offset stored on the coupling capacitors
 xpre1 g1p g1n o1p o1n nbias vdd vss comparator_preamp
+
+* band limit, 0.34 pF each across the stage-1 outputs
+* This puts a pole near 1 MHz (0.65 to 1.0 MHz over the corners), which keeps most of the
+* driver's wideband noise out of the decision and still settles within the sample cycle at
+* 1 MHz. The two are crossed so that each output carries one top and one bottom plate.
+xbwa o1p o1n sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xbwb o1n o1p sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xc1p o1p g2p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1n o1n g2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xclamp2p vcm g2p azon azonb vdd vss comparator_switch
