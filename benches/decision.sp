@@ -1,0 +1,60 @@
+adc_driver trim decision noise at the latch input, referred to the amplifier input
+
+.options num_threads=1
+.include $ROOT/ip/amp.spice
+.include $ROOT/ip/adc_driver.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+ibias 0 ibias 10u
+
+* sources, 0.6 V through 50 Ohm, driven differentially for the gain
+vsp sp 0 dc 0.6 ac 0.5
+vsn sn 0 dc 0.6 ac 0.5 180
+rsp sp vinp 50
+rsn sn vinn 50
+
+* trial code at mid-code with the search cell on as in a trim, comparator in its sample phase
+vcode d5 0 {vdd}
+vsearch search 0 {vdd}
+ven cmp_en 0 {vdd}
+vsample sample 0 {vdd}
+XDUT vinp vinn voutp voutn vcm ibias d5 0 0 0 0 0 search cmp_en 0 sample 0 cmp vdd 0 adc_driver
+cl1 voutp 0 2p
+cl2 voutn 0 2p
+
+* released clamps
+* Once their clamps open, the far sides of the coupling capacitors keep the charge that left them
+* at vcm. Each 1 GOhm noiseless resistor to vcm stands for that charge. It sets the same dc level
+* for the operating point, and with the 0.4 pF it sees its corner is near 400 Hz, far below the
+* band, so in the band these nodes float as they do while sampling.
+rhold2p xdut.xcmp.g2p vcm 1g noisy=0
+rhold2n xdut.xcmp.g2n vcm 1g noisy=0
+rholdlp xdut.xcmp.lp vcm 1g noisy=0
+rholdln xdut.xcmp.ln vcm 1g noisy=0
+
+.control
+* gain from the sources to the driver output and to the latch input, in the passband
+ac lin 1 10k 10k
+let latch_ac = v(xdut.xcmp.lp)-v(xdut.xcmp.ln)
+let out_ac = v(voutp)-v(voutn)
+let source_ac = v(sp)-v(sn)
+
+* noise band
+* The comparator takes the driver's output only from sample on, so the driver's noise reaches the
+* latch with no auto-zero. Noise slower than a whole trim (30 us) moves all six decisions alike
+* and acts as offset, so the band starts at 10 kHz. The preamplifiers' own noise is sampled twice,
+* as the stage-2 clamps release at sample and again at strobe one cycle later. That takes out what
+* is slower than about 160 kHz and doubles the power of the rest, which .noise in one phase cannot
+* see. Both are small next to the driver's noise (about 2 uV at tt). The comparator passes almost
+* nothing above 100 MHz, and 1 GHz closes the band.
+noise v(xdut.xcmp.lp, xdut.xcmp.ln) vsp dec 20 10k 1g
+let latch_total = onoise_total
+let latch_ac = ac1.latch_ac
+let out_ac = ac1.out_ac
+let source_ac = ac1.source_ac
+.include $ROOT/benches/measure/decision_noise.inc
+echo "note: decision noise is an estimate from .noise in the sample phase, not from a transient"
+.endc
+.end
