@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test table-test model-test flow flow-test test signoff crossings mismatch datasheet datasheet-plots clean
+.PHONY: all netlists layout function measure-test table-test yield-test model-test flow flow-test test signoff crossings mismatch datasheet datasheet-plots clean
 
 all: netlists logic-build function
 
@@ -34,6 +34,10 @@ measure-test:
 table-test:
 	$(PYTHON) tests/run_bench_table.py
 
+# known-answer runs of the trim yield script, needs numpy
+yield-test:
+	$(PYTHON) tests/run_trim_yield.py
+
 # known-answer runs of the model's fit, its figures and the Icarus model
 model-test:
 	$(PYTHON) tests/run_model_tests.py
@@ -46,8 +50,8 @@ flow:
 flow-test:
 	tests/run_flow_figures.sh
 
-# everything from source, the controller, measurement, model and flow-reader tests, then sign-off on every configuration
-test: netlists logic-test logic-count-test measure-test table-test model-test flow-test signoff
+# everything from source, the controller, measurement, yield, model and flow-reader tests, then sign-off on every configuration
+test: netlists logic-test logic-count-test measure-test table-test yield-test model-test flow-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \
