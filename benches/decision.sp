@@ -35,6 +35,18 @@ rholdlp xdut.xcmp.lp vcm 1g noisy=0
 rholdln xdut.xcmp.ln vcm 1g noisy=0
 
 .control
+* sample phase and held levels, checked at the operating point
+op
+let valid = 0
+let valid = (v(xdut.xcmp.inpon) gt 0.9*v(vdd)) and (v(xdut.xcmp.vcmon) lt 0.1*v(vdd))
+let valid = valid and (v(xdut.xcmp.azon) lt 0.1*v(vdd)) and (v(xdut.xcmp.clampon) lt 0.1*v(vdd))
+let valid = valid and (abs(v(xdut.xcmp.g2p)-0.9) lt 5m) and (abs(v(xdut.xcmp.g2n)-0.9) lt 5m)
+let valid = valid and (abs(v(xdut.xcmp.lp)-0.9) lt 5m) and (abs(v(xdut.xcmp.ln)-0.9) lt 5m)
+if valid eq 0
+  echo "Error: the comparator is not in its sample phase, or a released node is not held at vcm"
+  quit 1
+end
+
 * gain from the sources to the driver output and to the latch input, in the passband
 ac lin 1 10k 10k
 let latch_ac = v(xdut.xcmp.lp)-v(xdut.xcmp.ln)
