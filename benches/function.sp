@@ -18,7 +18,7 @@ rsn sn vinn 50
 
 * replica of one feedback resistor at about its working voltage, for the ideal gain at the corner
 vreplica replica 0 0.15
-XRREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=21.1
+XRREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * trim clock, reset and start, 2 ns edges
 vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)

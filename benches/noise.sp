@@ -15,12 +15,12 @@ vsp sp 0 0.6 ac 1
 vsn sn 0 0.6
 rsp sp vinp 50 noisy=0
 rsn sn vinn 50 noisy=0
-rinp vinp inn 10k noisy=0
-rfp voutp inn 10k noisy=0
-rinn vinn inp 10k noisy=0
-rfn voutn inp 10k noisy=0
-cfp voutp inn 0.2p
-cfn voutn inp 0.2p
+rinp vinp inn 5k noisy=0
+rfp voutp inn 5k noisy=0
+rinn vinn inp 5k noisy=0
+rfn voutn inp 5k noisy=0
+cfp voutp inn 0.8p
+cfn voutn inp 0.8p
 XBIAS ibias ibt1 ibl1 ib2 ibda ibot ibdac ibcmp vcasn vs2ref vdd 0 bias_gen
 XAMP inp inn voutp voutn vcm ibt1 ibl1 ib2 ibda ibot ibdac vcasn vs2ref vdd 0 0 0 0 0 0
 + vcmfb1 vcmfb1 g2 g2 vcmfb3 vcmfb3 vdd 0 amp

@@ -10,16 +10,19 @@ XS3 b1 b2 voutp voutn vcmfb3g vdd vss stage3
 XCM3 voutp voutn vcm vcmfb3 ibda vdd vss cmfb_dda
 XCM1 s2 vs2ref vcmfb1 ibot vdd vss cmfb_ota
 
-* outer Miller, a to the output that is inverted from it, 2.5 pF
+* outer Miller, a to the output that is inverted from it, 1.9 pF
+* Sized with gm1 for a gain-bandwidth of at least 20 MHz from the slope at ss_hot.
 XCM1P a1 z1p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCM1N a2 z1n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * inner Miller across stage 2, 2.6 pF: damps the stage-2 and output pole pair with the load at 2 pF or 0.3 pF
 XCM2P a1 z2p sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 XCM2N a2 z2n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-* nulling resistors, 2.3 kOhm with Cm1 and 1.2 kOhm with Cm2
-* Their zeros (28 and 51 MHz) lead the pole pair near 70 MHz. A larger Cm1 resistor buys more
-* phase margin but makes the open-loop gain rise again before its 0 dB crossing.
+* nulling resistors, 0.64 kOhm with Cm1 and 1.2 kOhm with Cm2
+* The Cm1 zero (130 MHz) sits above the pole pair, so the open-loop gain falls through 0 dB
+* without a shelf. A larger Cm1 resistor buys phase margin, but its zero then holds the gain a few
+* dB above unity up to the pole pair and lifts the closed-loop noise there. The Cm2 zero (51 MHz)
+* buys the phase margin at ff_hot.
 XRZ1P z1p voutp vss sky130_fd_pr__res_high_po w=5.73 l=10
 XRZ1N z1n voutn vss sky130_fd_pr__res_high_po w=5.73 l=10
 XRZ2P z2p b1 vss sky130_fd_pr__res_high_po w=5.73 l=20

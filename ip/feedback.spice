@@ -1,14 +1,16 @@
-* feedback network: Rin, Rf (10 kOhm res_high_po) and Cf across Rf
+* feedback network: Rin, Rf (5 kOhm res_high_po) and Cf across Rf
 .subckt feedback vinp vinn inp inn voutp voutn vss
 
-* 10 kOhm: 42.2 um of 1.41 um wide res_high_po with its head
+* 5 kOhm: 20.5 um of 1.41 um wide res_high_po with its head
+* The network alone puts 18 nV/rtHz on the differential output at 27 C.
 * vinp and voutp both reach inn, so the driver inverts
-XRIP vinp inn vss sky130_fd_pr__res_high_po w=1.41 l=21.1
-XRFP voutp inn vss sky130_fd_pr__res_high_po w=1.41 l=21.1
-XRIN vinn inp vss sky130_fd_pr__res_high_po w=1.41 l=21.1
-XRFN voutn inp vss sky130_fd_pr__res_high_po w=1.41 l=21.1
+XRIP vinp inn vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRFP voutp inn vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRIN vinn inp vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRFN voutn inp vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
-* Cf, about the input pair's gate capacitance, to cancel the input pole
+* Cf, 0.8 pF: cancels the input pole of Rin || Rf with the pair's gate capacitance, and buys
+* the differential loop its phase margin at ff_hot
 XCFP voutp inn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCFN voutn inp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

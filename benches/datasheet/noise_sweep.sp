@@ -1,4 +1,4 @@
-adc_driver noise spectra from 1 kHz to 100 MHz: amplifier alone and the closed-loop driver
+adc_driver noise spectra from 10 Hz to 1 GHz: amplifier alone and the closed-loop driver
 
 .options num_threads=1
 .include $ROOT/ip/amp.spice
@@ -15,12 +15,12 @@ vsp sp 0 0.6 ac 1
 vsn sn 0 0.6
 rsp sp vinp 50 noisy=0
 rsn sn vinn 50 noisy=0
-rinp vinp inn 10k noisy=0
-rfp voutp inn 10k noisy=0
-rinn vinn inp 10k noisy=0
-rfn voutn inp 10k noisy=0
-cfp voutp inn 0.2p
-cfn voutn inp 0.2p
+rinp vinp inn 5k noisy=0
+rfp voutp inn 5k noisy=0
+rinn vinn inp 5k noisy=0
+rfn voutn inp 5k noisy=0
+cfp voutp inn 0.8p
+cfn voutn inp 0.8p
 XBIAS ibias ibt1 ibl1 ib2 ibda ibot ibdac ibcmp vcasn vs2ref vdd 0 bias_gen
 XAMP inp inn voutp voutn vcm ibt1 ibl1 ib2 ibda ibot ibdac vcasn vs2ref vdd 0 0 0 0 0 0
 + vcmfb1 vcmfb1 g2 g2 vcmfb3 vcmfb3 vdd 0 amp
@@ -40,28 +40,28 @@ cl4 toutn 0 2p
 
 .control
 * amplifier alone, referred to its input
-noise v(voutp,voutn) vsp dec 10 1k 100meg
+noise v(voutp,voutn) vsp dec 10 10 1g
 setplot previous
 set amp_plot = $curplot
 let amp_nv = onoise_spectrum/2*1e9
 
 * closed-loop driver at its output
-noise v(toutp,toutn) vtp dec 10 1k 100meg
+noise v(toutp,toutn) vtp dec 10 10 1g
 setplot previous
 let closed_loop_nv = onoise_spectrum*1e9
 let amp_nv = {$amp_plot}.amp_nv
 
-* 100 kHz is the 21st point of the sweep
-if length(frequency) <> 51
+* 100 kHz is the 41st point of the sweep
+if length(frequency) <> 81
   echo "Error: the noise sweep has the wrong number of points"
   quit 1
 end
-if abs(frequency[20]/100k-1) > 1e-6
+if abs(frequency[40]/100k-1) > 1e-6
   echo "Error: the noise sweep has no point at 100 kHz"
   quit 1
 end
-let amp_nv_100k = amp_nv[20]
-let closed_loop_nv_100k = closed_loop_nv[20]
+let amp_nv_100k = amp_nv[40]
+let closed_loop_nv_100k = closed_loop_nv[40]
 echo "amp_nv_100k = $&amp_nv_100k"
 echo "closed_loop_nv_100k = $&closed_loop_nv_100k"
 
