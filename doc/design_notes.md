@@ -181,7 +181,7 @@ The model's dc transfer sweep first used one source for the sweep and for the tr
 
 ## Trim bench unstable at a long model step
 
-At a 30 ns model step the trim bench missed 45 checks, with trims ending at codes that had no relation to the offset, while the same bench at 20 ns passed. The bench closes the gain-of-one loop one step late, because the model reads its inputs once a step, and that delay sits inside a loop that crosses over near 25 MHz. A 16-code step of the model alone in that loop still rang 2 us later at 20 ns, and at 30 ns it grew into an oscillation of about 0.75 V peak. The bench now runs at 5 ns, where the same step settles within 0.5 us, well before the strobe 7 us after each code change. These runs used the parameters that `signoff sim signoff/adc_driver.toml model --corner tt` fitted (extracted stage 1), with the bench run alone in vvp.
+At a 30 ns model step the trim bench missed 45 checks, with trims ending at codes that had no relation to the offset, while the same bench at 20 ns passed. The bench closes the gain-of-one loop one step late, because the model reads its inputs once a step, and that delay sits inside a loop that crosses over near 25 MHz. A 16-code step of the model alone in that loop still rang 2 us later at 20 ns, and at 30 ns it grew into an oscillation of about 0.75 V peak. The bench now runs at 5 ns, where the same step settles within 0.5 us, well before the strobe 4 us after each code change. These runs used the parameters that `signoff sim signoff/adc_driver.toml model --corner tt` fitted (extracted stage 1), with the bench run alone in vvp.
 
 ## Outputs unknown after a reset given at time zero
 
@@ -194,3 +194,35 @@ The first complete run of `flow/run.sh` stopped in the flow's final report with 
 ## Synchroniser inputs left unconstrained
 
 In the routed controller, check_setup listed trim_start, load and code_in without an input delay, and the eight first synchroniser flops behind them as unconstrained endpoints. The set_max_delay bound from an unclocked port had reached only the recovery checks of rst_n. Each asynchronous input now has a zero input delay against the mean clock arrival, so the 5 ns bound applies to its path, and hold stays unchecked. With that, `signoff sim signoff/adc_driver.toml flow --corner tt` (routed layout, the flow's own extraction, slow and fast Liberty with a 5 % derate) reads 0.336 ns of setup slack, 0.198 ns of hold slack and no violation, and check_setup is clean.
+
+## Open-loop gain held above unity by the Cm1 zero
+
+With the 2.3 kOhm Cm1 nulling resistor, its zero sat at 28 MHz, below the non-dominant pole pair near 70 MHz. The open-loop gain then stayed 2.5 to 5 dB above unity from about 14 to 45 MHz, with -159 to -181 deg of phase, so its first 0 dB crossing read 43 to 65 MHz while |A(f)| f on the -20 dB per decade part was 18.5 MHz at ss_hot (`signoff sim signoff/adc_driver.toml openloop`, extracted stage 1). The loop gain sat just under unity near -180 deg over that band, so the closed-loop noise density rose from 36 nV/rtHz at 1 MHz to 56 nV/rtHz at 32 MHz at tt. The openloop testbench now reads the gain-bandwidth from the slope as well, and ugb_mhz is the smaller of the two readings.
+
+The Cm1 resistor is now 0.64 kOhm, which puts its zero near 130 MHz, and the gain falls through 0 dB 6 to 10 % above the slope's reading at every corner. That cost phase margin, which came back from a larger Cf (0.2 to 0.8 pF) once the feedback resistors were 5 kOhm. Cm1 went from 2.5 to 1.9 pF, because the slope's reading at ss_hot needed about 15 % more. The same testbench now gives 22.2 to 33.9 MHz, with 57.4 deg of differential margin at ff_hot.
+
+## Integrated output noise over its row
+
+The closed-loop driver put 372 uV rms at tt and 405 uV rms at ss_hot on its 2 pF loads from 10 Hz to 1 GHz, against the project's row of 141 uV (outnoise testbench, extracted stage 1). The density was flat at 36 nV/rtHz to 10 MHz, half of it the 10 kOhm resistors, and peaked near 32 MHz (previous note). Every attempt below was run with `signoff sim signoff/adc_driver.toml` at tt unless named otherwise.
+
+| Attempt | Change | Integrated noise at tt | Other figures |
+|---|---|---|---|
+| 1 | Cm1 zero moved up (0.3 to 0.9 kOhm), Cm2 1.8 to 4 pF, Cm2 resistor 0.3 to 1.2 kOhm, 27 combinations, with 5 kOhm feedback resistors | 236 to 346 uV | slope gain-bandwidth under 20 MHz at ss_hot wherever the noise was lowest |
+| 2 | feedback resistors 10 to 5 kOhm, Cf 0.2 to 0.8 pF, on top of the new zeros | 286 to 259 uV | DC gain at ff_hot 97.2 to 92.8 dB |
+| 3 | stage-2 tail, and with it stage 3, cut to 66 % and 44 % | 234 to 356 uV | phase margin down to 43 deg, and the lowest figure only where the slope gain-bandwidth fell under 20 MHz at tt |
+| 4 | stage-3 sinks at half and a quarter of their gm (L = 2 and 4 um) | 250 and 238 uV | output common-mode error 8.8 and 25 mV (row 10 mV) |
+| 5 | stage-1 tail doubled with its loads and the DAC replica | 226 to 244 uV | amplifier noise 13.2 to 10.9 nV/rtHz, DC gain 74 dB, stage 1 out of headroom |
+
+The design that signs off is attempt 2 with Cm1 at 1.9 pF, which gives 234.5 uV at ss_cold to 313.7 uV at ff_hot. At ff_hot the sum of the contributions from .noise says where the rest comes from: the stage-3 sinks give 24 % of the power, the stage-1 pair 16 %, the stage-2 pair 15 %, the stage-1 loads 10 %, the stage-3 drivers 7 %, the Cm2 resistors 6 % and the feedback resistors 11 %. Most of the stage-2 and stage-3 share lies between the loop's crossover (11 to 17 MHz) and the pole pair near 70 MHz, where no loop gain is left to suppress it. A class-A output puts its sinks' noise current on the load with nothing to cancel it, and their gm cannot fall without the swing that the output common-mode row needs. Reaching 141 uV needs about twice gm1 for the band below the crossover and an output stage that makes much less noise current per unit of gm above it, which the specification's class-A stage does not allow. The row stands in the pending list with its best figure.
+
+## Decision noise through the comparator's bandwidth
+
+The first preamplifier's pole sat near 13 MHz and the second stage's near 50 MHz, so the latch took in the driver's wideband output noise: 88 to 119 uV rms referred to the amplifier input (decision testbench, extracted stage 1), against a trim step of 220 to 238 uV. Two crossed 0.34 pF MIM capacitors across the first preamplifier's outputs moved its pole to 0.65 to 1.03 MHz. That cut the estimate to 22 to 28 uV rms, with auto-zero still settled and every 50 uV decision still right at 1 MHz.
+
+## Comparator testbench blind to hysteresis
+
+The comparator testbench put small steps only after large steps of the opposite sign, where the part of the large step that has not yet decayed helps the decision. A comparator that had not recovered still passed. At 2.5 MHz the new same-sign cases (+10 mV then +50 uV, -10 mV then -50 uV) fail at ss_hot while the old ones pass, so the sequence now holds both.
+
+## Trim clock set by recovery, not by sample settling
+
+The stage-2 clamps release when sample rises, so whatever is still decaying at the first preamplifier's output from the previous decision lands on the latch. It has the three cycles of az, az and gap to decay, and recovery from a 10 mV decision is about 25 % slower than the small-signal pole at ss_hot (310 ns against 246 ns). Allowing 10 uV, a fifth of the smallest decision, after a 10 mV decision needs a cycle of at least 2.3 time constants, so the clock may reach 1.4 MHz and not the 2.5 MHz that the pole alone suggested. The comparator testbench passes at every corner at 1.4 MHz (`signoff sim benches/crossings/crossings.toml comparator --corner C --samples 0 --at tclk=714n`) and misses 2 of 10 decisions at ss_hot at 2.5 MHz.
