@@ -3,7 +3,9 @@ adc_driver design review
 
 The plan was reviewed before any circuit existed, and again later from the plan and the specification alone.
 The first landing was then read as a whole (C1 to C4), and the changes that mended it were read once more by a
-reviewer who had no part in them (D1 to D6). Each fault below was shown with a failing case. The last column
+reviewer who had no part in them (D1 to D6). The signed-off landing was read again as an SoC integrator with a
+12-bit SAR would read it (E1 to E11), and the fixes proposed there were checked by hand before any was built
+(P1 to P5). The rows of those two reviews that are not here yet stand open for later work. Each fault below was shown with a failing case. The last column
 names the test or run that now covers it.
 
 .. list-table::
@@ -164,3 +166,57 @@ names the test or run that now covers it.
      - low
      - The design notes give the measured figure. Gain margin is not a row of the specification.
      - loop bench (phase margin row).
+   * - E3
+     - The function testbench took its ideal gain as -10 kOhm / (10 kOhm + 50 Ohm) at every corner, while R is
+       about 14 % off at the resistor corners, so up to 0.40 mV of the 1 mV row was the testbench's own error.
+     - medium
+     - The testbench reads R at the corner from a replica res_high_po of the feedback network's size at its working
+       voltage, and compares against -R / (R + 50 Ohm).
+     - ``tests/cases/measure_function.sp`` (a 4.3 kOhm replica, where the nominal formula would be 3.3 mV off) and
+       ``measure_void_function_replica.sp`` (no replica, must fail); the function rows at every corner.
+   * - E9
+     - The driver put 362 uV rms at tt and 396 uV rms at ss_hot of noise on the SAR's 2 pF loads (10 Hz to
+       100 MHz), 2.5 times the 141 uV of 12-bit quantization noise over +-1 V.
+     - high
+     - Partly mended. The gain shelf is gone (E10), the feedback resistors are 5 kOhm with Cf at 0.8 pF, and
+       the noise fell to 234.5 to 313.7 uV rms from 10 Hz to 1 GHz. Five recorded attempts did not reach
+       141 uV, because the stage-2 and stage-3 noise above the loop's crossover dominates (design notes,
+       "Integrated output noise over its row"). Listed in the pending list with its best figure.
+     - outnoise testbench, project row output_noise (at most 141 uV rms) at every corner.
+   * - E10
+     - ugb_mhz read the first 0 dB crossing of an open-loop gain that stayed 2.5 to 5 dB above unity from 14 to
+       45 MHz behind the Cm1 zero at 28 MHz. Read from the slope, ss_hot had 18.5 MHz.
+     - high
+     - ugb_mhz is the smaller of the first crossing and the least |A(f)| f from 1 MHz up to it, and both are
+       printed. The Cm1 zero moved to about 130 MHz and Cm1 went from 2.5 to 1.9 pF, giving 22.2 to 33.9 MHz with
+       the first crossing 6 to 10 % above it.
+     - openloop testbench (ugb row) at every corner; ``tests/cases/measure_open_loop_shelf.sp`` and
+       ``measure_open_loop_second_pole.sp`` (each reading the smaller of the two).
+   * - E11
+     - The trim decided with 88 to 118 uV rms of noise referred to the input, against a trim step of 220 to
+       238 uV, mostly the driver's wideband noise through the comparator's 10 to 15 MHz bandwidth.
+     - high
+     - Two crossed 0.34 pF capacitors across the first preamplifier's outputs put its pole at 0.65 to 1.03 MHz.
+       The estimate is now 19.9 to 26.1 uV rms. The narrower band limits the trim clock to 1.4 MHz, and a
+       decision takes 5 cycles.
+     - decision testbench (an estimate from .noise, and says so), project row decision_noise (at most
+       55 uV rms) at every corner; the comparator testbench at every corner at 1 MHz and, outside CI, at 1.4 MHz.
+   * - P1
+     - The integrated noise row and the gain-bandwidth row pull against each other: at 20 to 40 MHz of
+       gain-bandwidth, 141 uV allows only 25 to 31 nV/rtHz at the output, flat to the crossing.
+     - high
+     - The loop's shape came first, then 5 kOhm feedback resistors. The gain-bandwidth is held to 22.2 to
+       33.9 MHz, and the noise row stays open (E9).
+     - outnoise and openloop testbenches at every corner, power at tt.
+   * - P3
+     - A vote of strobes would need 6 to 8 strobes a decision and multiply the function testbench's trim time.
+     - high
+     - The bandwidth route was taken (E11). The trim clock limit is in the datasheet's operating range, and the
+       function testbench runs at 1 MHz.
+     - decision testbench at every corner; the function testbench at the stated clock.
+   * - P5
+     - A larger gm1 with the trim DAC's replica unchanged would shrink the trim span below +-6 mV.
+     - medium
+     - Stage 1 kept its current and sizes, so the replica and the drawing did not change. The redraw in the
+       literal style waits for the drawing step.
+     - trimspan testbench at every corner (6.93 mV at least), ``signoff run signoff/stage1.toml``.

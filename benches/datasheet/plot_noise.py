@@ -31,7 +31,7 @@ def main():
     axes.set_xlim(10, 1e9)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/rtHz)")
-    axes.set_yticks([1, 2, 5, 10, 20, 50, 100])
+    axes.set_yticks([1, 2, 5, 10, 20, 50, 100, 200, 500])
     axes.yaxis.set_major_formatter(ticker.ScalarFormatter())
     axes.yaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_title("Differential noise density, trim at mid-code", fontsize=10)
