@@ -42,11 +42,13 @@ The smallest loop gain of a common-mode loop, 31.6 dB at ff_low_hot, belongs to 
 
 | Figure | Limit | Least | Greatest | Mean | Sigma | Samples outside |
 |---|---|---|---|---|---|---|
-| cmerror.error_mv | at most 10 | 3.61 | 70.06 | 27.08 | 19.25 | 15 of 20 |
-| function.error_mv | at most 1 | 0.11 | 3.69 | 1.13 | 0.96 | 8 of 20 |
-| function.offset_uv | at most 250 | 6.6 | 110.8 | 54.0 | 29.8 | none |
-| function.pretrim_uv | reported | -1368 | 1523 | 52 | 709 | |
+| cmerror.error_mv | at most 10 | 4.17 | 70.05 | 27.28 | 19.66 | 16 of 20 |
+| function.error_mv | at most 1 | 0.19 | 4.76 | 1.50 | 1.19 | 12 of 20 |
+| function.offset_uv | at most 250 | 3.4 | 113.1 | 54.0 | 36.9 | none |
+| function.pretrim_uv | reported | -1901 | 2093 | 218 | 1124 | |
 
 The output common mode moves with mismatch because the DDA's folding sources carry 25 uA each against about 11 uS of common-mode transconductance, so a 1 % mismatch between them is already about 20 mV at the output. Larger folding sources cut the spread to about a third in a few earlier runs, but brought back the power-up limit cycle at ss_cold (design notes, "Output common-mode offset under mismatch").
 
-The function error over mismatch is a gain error, not an offset. The 0 V step is never more than 0.23 mV off in any sample, while the +-0.5 V steps read up to 0.74 % away from -Rf/(Rin + Rs) (sample 12: 0.13 mV at 0 V, 3.7 mV at -0.5 V). It comes from the ratio mismatch of the 10 kOhm res_high_po resistors (1.41 by 42.2 um, about 0.27 % sigma each in the kit's model). The trim removes offset only, so it cannot remove this. The nominal row of the specification holds at every corner. Both misses stand in `signoff/pending`.
+The function error over mismatch is a gain error, not an offset. The 0 V step stays within 0.25 mV in every sample, while the +-0.5 V steps read up to 0.9 % away from -Rf/(Rin + Rs) (sample 9: 0.15 mV at 0 V, 4.8 mV at -0.5 V). It comes from the ratio mismatch of the 5 kOhm res_high_po resistors (1.41 by 20.5 um), whose smaller area gives each a larger sigma than the former 10 kOhm ones (3.7 mV worst over the same seeds). The same mismatch across the 0.15 V between the source and amplifier common modes raised the pre-trim sigma from 0.71 to 1.12 mV, which the trim removes. The trim removes offset only, so it cannot remove the gain error. The nominal row of the specification holds at every corner. Both misses stand in `signoff/pending`.
+
+These figures come from `make mismatch` on the revision with the 5 kOhm network, the 1.9 pF Cm1 and the band-limited comparator.
