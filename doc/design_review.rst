@@ -119,11 +119,13 @@ names the test or run that now covers it.
        almost all in the 105 function runs.
      - medium
      - The function bench waits 12 us instead of 20 us before the pre-trim offset, which needed the faster trim
-       DAC reference, and its transient runs on KLU. Crossings and mismatch sweeps are make targets with their
+       DAC reference, and its transient runs on KLU. A trim decision takes 5 clk cycles instead of 8, which
+       shortens the transient from 77 to 59 us. Crossings and mismatch sweeps are make targets with their
        results recorded in the crossings record.
      - ``.ci/run`` on a clean clone with every part built (the drawn first stage with its DRC, LVS and
        extraction, the model at every corner, the drift testbench, the controller's testbench and flow, and all
-       four planted faults): 17.8 minutes on 8 cores and 117.0 core-minutes of CPU.
+       four planted faults, with the output-noise and decision-noise testbenches): 20.6 minutes on 8 cores and
+       133.6 core-minutes of CPU.
    * - D1
      - The output common mode moves with mismatch. Over 20 samples at ss_cold the error reaches 70 mV against
        the 10 mV row (1.7 mV without mismatch), because the DDA's folding sources carry 25 uA against about
@@ -140,7 +142,8 @@ names the test or run that now covers it.
        low resistor corner.
      - medium
      - Not mended. Halving the gain sigma needs four times the resistor area. Listed in the pending list.
-     - ``make mismatch`` (function over 20 samples at ss_cold), recorded in the crossings record.
+     - ``make mismatch`` (function over 20 samples at ss_cold), recorded in the crossings record. With the 5 kOhm
+       network it reaches 4.8 mV.
    * - D3
      - The stage-1 fixed loads had 0.408 V against a Vdsat of 0.424 V at ff_hot, while the cascodes kept
        0.35 V.
@@ -179,7 +182,7 @@ names the test or run that now covers it.
        100 MHz), 2.5 times the 141 uV of 12-bit quantization noise over +-1 V.
      - high
      - Partly mended. The gain shelf is gone (E10), the feedback resistors are 5 kOhm with Cf at 0.8 pF, and
-       the noise fell to 234.5 to 313.7 uV rms from 10 Hz to 1 GHz. Five recorded attempts did not reach
+       the noise fell to 233.9 to 312.3 uV rms from 10 Hz to 1 GHz. Five recorded attempts did not reach
        141 uV, because the stage-2 and stage-3 noise above the loop's crossover dominates (design notes,
        "Integrated output noise over its row"). Listed in the pending list with its best figure.
      - outnoise testbench, project row output_noise (at most 141 uV rms) at every corner.
@@ -188,8 +191,8 @@ names the test or run that now covers it.
        45 MHz behind the Cm1 zero at 28 MHz. Read from the slope, ss_hot had 18.5 MHz.
      - high
      - ugb_mhz is the smaller of the first crossing and the least |A(f)| f from 1 MHz up to it, and both are
-       printed. The Cm1 zero moved to about 130 MHz and Cm1 went from 2.5 to 1.9 pF, giving 22.2 to 33.9 MHz with
-       the first crossing 6 to 10 % above it.
+       printed. The Cm1 zero moved to about 130 MHz and Cm1 went from 2.5 to 1.9 pF, giving 22.1 to 33.8 MHz with
+       the first crossing 5 to 10 % above it.
      - openloop testbench (ugb row) at every corner; ``tests/cases/measure_open_loop_shelf.sp`` and
        ``measure_open_loop_second_pole.sp`` (each reading the smaller of the two).
    * - E11
@@ -197,7 +200,7 @@ names the test or run that now covers it.
        238 uV, mostly the driver's wideband noise through the comparator's 10 to 15 MHz bandwidth.
      - high
      - Two crossed 0.34 pF capacitors across the first preamplifier's outputs put its pole at 0.65 to 1.03 MHz.
-       The estimate is now 19.9 to 26.1 uV rms. The narrower band limits the trim clock to 1.4 MHz, and a
+       The estimate is now 19.8 to 26.0 uV rms. The narrower band limits the trim clock to 1.4 MHz, and a
        decision takes 5 cycles.
      - decision testbench (an estimate from .noise, and says so), project row decision_noise (at most
        55 uV rms) at every corner; the comparator testbench at every corner at 1 MHz and, outside CI, at 1.4 MHz.
@@ -205,8 +208,8 @@ names the test or run that now covers it.
      - The integrated noise row and the gain-bandwidth row pull against each other: at 20 to 40 MHz of
        gain-bandwidth, 141 uV allows only 25 to 31 nV/rtHz at the output, flat to the crossing.
      - high
-     - The loop's shape came first, then 5 kOhm feedback resistors. The gain-bandwidth is held to 22.2 to
-       33.9 MHz, and the noise row stays open (E9).
+     - The loop's shape came first, then 5 kOhm feedback resistors. The gain-bandwidth is held to 22.1 to
+       33.8 MHz, and the noise row stays open (E9).
      - outnoise and openloop testbenches at every corner, power at tt.
    * - P3
      - A vote of strobes would need 6 to 8 strobes a decision and multiply the function testbench's trim time.
@@ -219,4 +222,4 @@ names the test or run that now covers it.
      - medium
      - Stage 1 kept its current and sizes, so the replica and the drawing did not change. The redraw in the
        literal style waits for the drawing step.
-     - trimspan testbench at every corner (6.93 mV at least), ``signoff run signoff/stage1.toml``.
+     - trimspan testbench at every corner (6.92 mV at least), ``signoff run signoff/stage1.toml``.

@@ -33,9 +33,9 @@ The datasheet is `doc/datasheet.md`.
 | cmfb_dda | ip/cmfb_dda.spice | folded-cascode differential-difference amplifier with degenerated native pairs (nfet_03v3_nvt) and Miller capacitors across the sinks, holds the output at vcm |
 | cmfb_ota | ip/cmfb_ota.spice | PMOS-input OTA that holds the stage-2 common source at its reference |
 | bias_gen | ip/bias_gen.spice | NMOS master on ibias, one leg per consumer, cascode gate from a diode on a floor resistor |
-| feedback | ip/feedback.spice | 10 kOhm res_high_po Rin and Rf, Cf across Rf |
-| comparator | ip/comparator.spice | input switches, two offset-stored preamplifier stages, StrongARM latch and SR latch |
-| amp | ip/amp.spice | the three stages, both common-mode amplifiers, Cm1 (2.5 pF) and Cm2 (2.6 pF) with their nulling resistors |
+| feedback | ip/feedback.spice | 5 kOhm res_high_po Rin and Rf, Cf (0.8 pF) across Rf |
+| comparator | ip/comparator.spice | input switches, two offset-stored preamplifier stages with the first band-limited near 1 MHz, StrongARM latch and SR latch |
+| amp | ip/amp.spice | the three stages, both common-mode amplifiers, Cm1 (1.9 pF) and Cm2 (2.6 pF) with their nulling resistors (0.64 and 1.2 kOhm) |
 | adc_driver | ip/adc_driver.spice | amp, feedback, bias, comparator and a kit buffer (sky130_fd_sc_hd__buf_2) on every logic line |
 | trim_ctrl | rtl/trim_ctrl.sv | trim sequencer and code register, routed by flow/run.sh |
 | amp_model | model/amp_model.sv | real-number model of amp: node equations of the three stages and both Miller branches, slew, noise, trim, output curve (parameters fitted by model/bench.py) |
@@ -48,7 +48,7 @@ The datasheet is `doc/datasheet.md`.
 | voutp, voutn | out | driver outputs, 2 pF each, common mode 0.9 V |
 | vcm | in | output common-mode reference, 0.9 V, also the trim span reference |
 | ibias | in | master bias current, 10 uA into the pin |
-| clk | in | trim clock, 1 MHz |
+| clk | in | trim clock, 1 MHz (at most 1.4 MHz) |
 | rst_n | in | asynchronous reset, active low, sets the code to 100000 |
 | trim_start | in | a rising edge starts the production trim (synchronised, high and low for at least 2 cycles each) |
 | load, code_in[5:0] | in | restore a stored code |
@@ -64,36 +64,39 @@ These figures come from the run `signoff run signoff/adc_driver.toml` in the las
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| DC gain, open loop with the feedback network as load | at least 90 dB | 97.2 to 105.3 dB | ff_hot | extracted stage 1 | met |
-| unity-gain bandwidth (first 0 dB crossing of the open-loop gain) | at least 20 MHz | 43.5 to 65.1 MHz | ff_hot | extracted stage 1 | met |
-| phase margin of the differential loop, 2 pF and 0.3 pF | at least 55 deg | 62.5 to 83.6 deg | ff_hot | extracted stage 1 | met |
-| phase margin of each common-mode loop (stage 1, stage 2, output), 2 pF and 0.3 pF | at least 45 deg | 86.1 to 128.2 deg | ff_cold | extracted stage 1 | met |
-| settling to 0.1 % of a 1 V differential step, 2 pF and 0.3 pF | at most 250 ns | 63.0 to 112.2 ns | ss_hot | extracted stage 1 | met |
+| DC gain, open loop with the feedback network as load | at least 90 dB | 92.6 to 101.2 dB | ff_hot | extracted stage 1 | met |
+| unity-gain bandwidth, read as the smaller of the first 0 dB crossing and the least \|A(f)\| f from 1 MHz up to it | at least 20 MHz | 22.1 to 33.8 MHz | ss_hot | extracted stage 1 | met |
+| first 0 dB crossing of the open-loop gain | reported | 23.4 to 37.2 MHz | | extracted stage 1 | |
+| phase margin of the differential loop, 2 pF and 0.3 pF | at least 55 deg | 57.6 to 76.9 deg | ff_hot | extracted stage 1 | met |
+| phase margin of each common-mode loop (stage 1, stage 2, output), 2 pF and 0.3 pF | at least 45 deg | 85.3 to 123.8 deg | ss_cold | extracted stage 1 | met |
+| settling to 0.1 % of a 1 V differential step, 2 pF and 0.3 pF | at most 250 ns | 54.7 to 95.5 ns | ss_hot | extracted stage 1 | met |
 | amplifier input noise at 100 kHz, trim at mid-code | at most 18 nV/rtHz | 10.8 to 14.9 nV/rtHz | ff_hot | extracted stage 1 | met |
-| input offset after the production trim, 20 samples a corner | at most 250 uV | 0.22 to 123.8 uV | ff_hot | extracted stage 1 | met |
-| trim span each side of mid-code | at least 6 mV | 6.94 to 7.49 mV | ss_cold | extracted stage 1 | met |
+| input offset after the production trim, 20 samples a corner | at most 250 uV | 1.0 to 116.9 uV | ff_cold | extracted stage 1 | met |
+| trim span each side of mid-code | at least 6 mV | 6.92 to 7.47 mV | ss_cold | extracted stage 1 | met |
 | power with the feedback network, idle after trim | at most 2.4 mW | 1.71 mW | tt | extracted stage 1 | met |
-| settled output error after power-up and trim | at most 1 mV | 0.25 to 0.73 mV | ff_cold | extracted stage 1 | met |
-| output common-mode error, -1 V to +1 V differential output, vcm 0.85 to 0.95 V (the project's own row) | at most 10 mV | 0.70 to 2.54 mV | ss_hot | extracted stage 1 | met |
+| settled output error after power-up and trim | at most 1 mV | 0.24 to 0.28 mV | ff_hot | extracted stage 1 | met |
+| output common-mode error, -1 V to +1 V differential output, vcm 0.85 to 0.95 V (the project's own row) | at most 10 mV | 0.98 to 2.58 mV | ss_hot | extracted stage 1 | met |
 | trim DAC current within 1 % after a 2 us supply ramp (the project's own row) | at most 12 us | 8.4 to 10.5 us | ss_hot | DAC schematic | met |
-| model unity-gain bandwidth against the transistors' | at most 15 % | 1.6 to 2.0 % | ss_cold | model fitted on extracted stage 1 | met |
+| integrated differential output noise into 2 pF, 10 Hz to 1 GHz (the project's own row) | at most 141 uV | 233.9 to 312.3 uV | ff_hot | extracted stage 1 | missed, pending |
+| trim decision noise referred to the input, estimate from .noise (the project's own row) | at most 55 uV | 19.8 to 26.0 uV | ff_hot | extracted stage 1 | met |
+| model unity-gain bandwidth against the transistors' | at most 15 % | 2.1 to 2.6 % | ff_cold | model fitted on extracted stage 1 | met |
 | controller bench around the model, failures | 0 | 0 | | model at tt, RTL | met |
 | unknown controller outputs after reset, Icarus | 0 | 0 | | RTL | met |
-| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.336 ns | | routed controller | met |
-| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.198 ns | | routed controller | met |
+| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.382 ns | | routed controller | met |
+| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.195 ns | | routed controller | met |
 | routing, DRC and antenna violations of the controller | 0 | 0 | | routed controller | met |
-| THD at 1 Vpp differential and 100 kHz, closed loop (stretch) | at most -80 dBc | -89.0 to -81.2 dBc | ss_hot | model | met |
-| input offset before trim, sigma of 20 samples | reported | 0.72 to 0.73 mV | | extracted stage 1 | |
-| closed-loop output noise at 100 kHz, resistors included | reported | 30.7 to 42.0 nV/rtHz | | extracted stage 1 | |
-| offset drift from -40 to 85 C after a trim at 27 C, 20 samples at tt | reported | 0.03 to 0.68 uV/C (mean 0.28) | | extracted stage 1 | |
+| THD at 1 Vpp differential and 100 kHz, closed loop (stretch) | at most -80 dBc | -91.3 to -82.2 dBc | ff_hot | model | met |
+| input offset before trim, sigma of 20 samples | reported | 1.11 to 1.12 mV | | extracted stage 1 | |
+| closed-loop output noise at 100 kHz, resistors included | reported | 26.9 to 36.1 nV/rtHz | | extracted stage 1 | |
+| offset drift from -40 to 85 C after a trim at 27 C, 20 samples at tt | reported | 0.02 to 0.70 uV/C (mean 0.36) | | extracted stage 1 | |
 
 The drawn first stage alone is judged by `signoff run signoff/stage1.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and an input noise of 10.9 to 15.0 nV/rtHz at 100 kHz (at most 18) with the trim DAC at mid-code and the second stage as its load, worst at ff_hot, on the extracted layout. The layout is 220 by 392 um (`doc/stage1_layout.png`).
 
-The largest pre-trim offset over the 100 mismatch samples of that run is 1.54 mV (ff_cold), against a trim span of at least 6.94 mV each side, so the worst sample leaves 5.4 mV of the span unused, and the span covers 9.5 pre-trim sigmas. The trimmed codes lie between 26 and 39.
+The largest pre-trim offset over the 100 mismatch samples of that run is 2.09 mV (ss_cold), against a trim span of at least 6.92 mV each side, so the worst sample leaves 4.8 mV of the span unused, and the span covers 6.2 pre-trim sigmas. The trimmed codes lie between 24 and 41. The pre-trim sigma grew from 0.72 to 1.11 mV with the 5 kOhm feedback network, whose smaller resistors match less well across the 0.15 V between the source and amplifier common modes.
 
-Every row of the specification is met at every corner. The only items in `signoff/pending`, which CI prints, are two figures of the project's own that `make mismatch` records outside CI (see below).
+Every row of the specification is met at every corner, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS. `signoff run signoff/adc_driver.toml` ends SIGNOFF OPEN, because the project's own row on the integrated output noise misses at every corner and stands in `signoff/pending` after five recorded attempts (design notes, "Integrated output noise over its row"). The driver's noise limits a 12-bit SAR over +-1 V to 66.1 to 68.1 dB of SNR, or 10.7 to 11.0 effective bits (datasheet, "Noise into the SAR"). The pending list, which CI prints, also holds the two figures of the project's own that `make mismatch` records outside CI (see below) and the four blocks of the signal path that are not drawn yet.
 
-The runs at the crossings of the specification's ranges and over mismatch at ss_cold are kept in `doc/crossings.md`. Over 20 mismatch samples at ss_cold the output common-mode error reaches 70 mV (project row 10 mV) and the settled output error 3.7 mV (1 mV). The first comes from mismatch in the DDA's folding sources, the second is gain error of the res_high_po ratio, which the offset trim cannot remove.
+The runs at the crossings of the specification's ranges and over mismatch at ss_cold are kept in `doc/crossings.md`. Over 20 mismatch samples at ss_cold the output common-mode error reaches 70 mV (project row 10 mV) and the settled output error 4.8 mV (1 mV). The first comes from mismatch in the DDA's folding sources, the second is gain error of the res_high_po ratio, which the offset trim cannot remove.
 
 ## Model, controller and drift
 
@@ -105,7 +108,7 @@ The flow (`flow/run.sh`, bench `flow`) takes the controller through the stock Op
 
 The drift bench (`benches/drift.sp`) trims at 27 C by the controller's six-step search on operating points, holds the code, and reads the offset at -40, 27 and 85 C. Its figure is the spread of the three offsets over 125 C.
 
-The planted circuit fault `tests/faults/inner_miller_on_output.patch` lands the inner Miller branch on the outputs. The transistors' unity-gain bandwidth falls to 13.1 MHz at tt while the model, which carries the designed topology, stays at 50.8 MHz, so model_ugb fails (checked with `signoff sim` on a patched copy at tt).
+The planted circuit fault `tests/faults/inner_miller_on_output.patch` lands the inner Miller branch on the outputs. The transistors' unity-gain bandwidth falls to 14.2 MHz at tt while the model, which carries the designed topology, stays at 29.0 MHz, so model_ugb fails (checked with `signoff sim` on a patched copy at tt and ff_hot). The other, `tests/faults/half_outer_miller.patch`, draws Cm1 at half its area, and the differential loop's margin falls to 29 to 48 deg, below 55 deg at every corner.
 
 ## Build and test
 
@@ -123,9 +126,9 @@ make mismatch   # the common-mode error and the function over 20 mismatch sample
 
 `make test` is what CI runs (`.ci/run`). The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The last clean-clone run of `.ci/run` (8 cores, empty HOME, under `/usr/bin/time`) took 17.8 minutes and 117.0 core-minutes of CPU (115.0 user, 2.1 system). Most of it is the 105 runs of the function testbench, about 50 s of CPU each with the drawn first stage extracted. From single runs of each bench, the model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about an hour.
+The last clean-clone run of `.ci/run` (8 cores, empty HOME, under `/usr/bin/time`) took 20.6 minutes and 133.6 core-minutes of CPU (131.4 user, 2.2 system). Most of it is the 105 runs of the function testbench, about 55 s of CPU each with the drawn first stage extracted. A trim decision takes 5 clk cycles, so the function testbench's transient is 59 us, but most of its time goes into the clock and control edges rather than the quiet time between them. From single runs of each bench, the model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about an hour.
 
-Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain, settling, trim span, input noise, referred noise of a block, start-up time, output common-mode error, the trim search step, the box drift and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure. The scripts that compute figures outside ngspice have their own known-answer tests, all run by `make test`: `tests/run_model_tests.py` (the model's fit and figures), `tests/run_logic_counts.sh` (the controller bench's counts), `tests/run_flow_figures.sh` (the flow's slack and violations) and `tests/run_bench_table.py` (the tables behind the plots).
+Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain with the gain-bandwidth read from the slope, settling, trim span, input noise, integrated output noise, decision noise referred to the input, referred noise of a block, start-up time, output common-mode error, the trim search step, the box drift and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure. The scripts that compute figures outside ngspice have their own known-answer tests, all run by `make test`: `tests/run_model_tests.py` (the model's fit and figures), `tests/run_logic_counts.sh` (the controller bench's counts), `tests/run_flow_figures.sh` (the flow's slack and violations), `tests/run_bench_table.py` (the tables behind the plots) and `tests/run_trim_yield.py` (the trim yield of `benches/datasheet/trim_yield.py`).
 
 The datasheet's plots are drawn by the scripts in `benches/datasheet` from tables that the openloop and settle benches write into their run folders, and from a noise sweep and a sweep over all 64 codes in `benches/datasheet/datasheet.toml`, which adds those two benches to the sign-off configuration for `make datasheet` only. A plot script stops with an error, and writes no PNG, when its table is missing, short or garbled.
 

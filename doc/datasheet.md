@@ -19,7 +19,7 @@ The adc_driver is a trimmed, fully differential driver for the 12-bit SAR ADC of
  ibias --> bias_gen: one leg for each block
 ```
 
-Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steered into the load cascodes. Stage 2 is an NMOS pair on a tail with PMOS loads and a resistive common-mode sense. Stage 3 is a crossed class-A PMOS common-source output with NMOS sinks, held at vcm by a differential-difference amplifier. Cm1 (2.5 pF) runs from each stage-1 output to the driver output that is inverted from it, and Cm2 (2.6 pF) across stage 2, each with a nulling resistor.
+Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steered into the load cascodes. Stage 2 is an NMOS pair on a tail with PMOS loads and a resistive common-mode sense. Stage 3 is a crossed class-A PMOS common-source output with NMOS sinks, held at vcm by a differential-difference amplifier. Cm1 (1.9 pF) runs from each stage-1 output to the driver output that is inverted from it, and Cm2 (2.6 pF) across stage 2, each with a nulling resistor.
 
 ## Ports
 
@@ -29,7 +29,7 @@ Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steere
 | voutp, voutn | analog out | driver outputs, 2 pF each, common mode vcm |
 | vcm | analog in | output common-mode reference, 0.9 V, also the trim DAC's reference |
 | ibias | analog in | master bias current, 10 uA into the pin |
-| clk | in | trim clock, 1 MHz |
+| clk | in | trim clock, 1 MHz nominal, at most 1.4 MHz |
 | rst_n | in | asynchronous reset, active low, sets the code to 100000 |
 | trim_start | in | a rising edge starts the production trim |
 | load, code_in[5:0] | in | restore a stored code |
@@ -39,7 +39,7 @@ Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steere
 
 ## Operation
 
-In normal operation the driver is an inverting amplifier at a gain of one, set by two 10 kOhm res_high_po resistors on each side. The differential output follows -(vinp - vinn) within the settling time below, and the output common mode sits at vcm.
+In normal operation the driver is an inverting amplifier at a gain of one, set by two 5 kOhm res_high_po resistors on each side. The differential output follows -(vinp - vinn) within the settling time below, and the output common mode sits at vcm.
 
 The code register is volatile, so a code must be trimmed or restored after every power-up. The trim DAC's reference needs up to 10.5 us from the start of a 2 us supply ramp to come within 1 %, so trim_start must not rise before 12 us.
 
@@ -49,6 +49,17 @@ The code register is volatile, so a code must be trimmed or restored after every
 | production trim | 30 clk cycles (6 bits of 5 cycles, 30 us at 1 MHz), both driver inputs held at the source common mode |
 | restore | load high for at least 3 cycles of a running clk, code_in stable while load is high; code follows from the third clk edge after load rises |
 | while busy | load and trim_start are ignored |
+
+The trim clock may run at up to 1.4 MHz. The comparator's first preamplifier is band-limited near 1 MHz to keep the driver's noise out of the decisions, so a decision must allow the preamplifier to recover from the previous one before the next sample. Its testbench decides every 50 uV input right at every corner at 1 MHz and at 1.4 MHz, and misses 2 of 10 at ss_hot at 2.5 MHz. The whole-circuit testbench runs the trim at 1 MHz.
+
+| Operating condition | Range | Shown by |
+|---|---|---|
+| supply vdd | 1.71 to 1.89 V | every testbench at the five corners |
+| temperature | -40 to 85 C | every testbench at the five corners |
+| load on each output | 2 pF, and 0.3 pF with the sampling capacitors off | loop and settle testbenches |
+| source common mode | 0.6 V through 50 Ohm | every closed-loop testbench |
+| ibias | 10 uA into the pin | every testbench |
+| trim clock | up to 1.4 MHz, 1 MHz nominal | comparator testbench at 1.4 MHz, whole circuit at 1 MHz |
 
 Each bit of the trim auto-zeroes the comparator for its first 2 cycles, samples from the 4th, strobes in the 5th and takes the decision at its end. During the search the DAC's search cell subtracts half a code step, so trial code t is tested halfway between t - 1 and t and the search ends on the nearest code.
 
@@ -60,29 +71,60 @@ Every figure comes from the run `signoff run signoff/adc_driver.toml` on this re
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| DC gain, open loop | feedback network and 2 pF as load | 97.2 | 102.9 | 105.3 | dB | extracted |
-| Unity-gain bandwidth, open loop | first 0 dB crossing | 43.5 | 49.9 | 65.1 | MHz | extracted |
-| Phase margin, differential loop | 2 pF and 0.3 pF loads | 62.5 | 69.1 | 83.6 | deg | extracted |
-| Phase margin, common-mode loops | stage 1, stage 2 and output loops, 2 pF and 0.3 pF | 86.1 | 86.3 | 128.2 | deg | extracted |
-| Settling to 0.1 % | 1 V differential output step, 2 pF and 0.3 pF | 63.0 | 85.4 | 112.2 | ns | extracted |
-| Input noise density, amplifier | 100 kHz, trim at mid-code | 10.8 | 13.2 | 14.9 | nV/rtHz | extracted |
-| Output noise density, closed loop | 100 kHz, resistors included | 30.7 | 36.8 | 42.0 | nV/rtHz | extracted |
-| THD | 1 Vpp differential at 100 kHz, closed loop, 2 pF | -89.0 | -85.8 | -81.2 | dBc | model |
-| Input offset before trim, sigma | 20 mismatch samples a corner | 717 | 723 | 727 | uV | extracted |
-| Input offset after trim | 20 mismatch samples a corner, largest magnitude | | 117.6 | 123.8 | uV | extracted |
-| Offset drift after a trim at 27 C | -40 to 85 C, box method, 20 samples at tt | 0.03 | 0.28 | 0.68 | uV/C | extracted |
-| Trim span, each side of mid-code | referred to the input | 6.94 | 7.33 | 7.49 | mV | extracted |
-| Trim step (LSB) | referred to the input, span over 31.5 codes | 220 | 233 | 238 | uV | extracted |
-| Settled output error after power-up and trim | nominal devices | 0.25 | 0.25 | 0.73 | mV | extracted |
-| Output common-mode error | -1 V to +1 V differential output, vcm 0.85 to 0.95 V | 0.70 | 1.73 | 2.54 | mV | extracted |
+| DC gain, open loop | feedback network and 2 pF as load | 92.6 | 98.5 | 101.2 | dB | extracted |
+| Gain-bandwidth, open loop | least \|A(f)\| f from 1 MHz up to the first 0 dB crossing | 22.1 | 26.5 | 33.8 | MHz | extracted |
+| First 0 dB crossing, open loop | | 23.4 | 28.4 | 37.2 | MHz | extracted |
+| Phase margin, differential loop | 2 pF and 0.3 pF loads | 57.6 | 63.4 | 76.9 | deg | extracted |
+| Phase margin, common-mode loops | stage 1, stage 2 and output loops, 2 pF and 0.3 pF | 85.3 | 85.6 | 123.8 | deg | extracted |
+| Settling to 0.1 % | 1 V differential output step, 2 pF and 0.3 pF | 54.7 | 81.3 | 95.5 | ns | extracted |
+| Input noise density, amplifier | 100 kHz, trim at mid-code | 10.8 | 13.1 | 14.9 | nV/rtHz | extracted |
+| Output noise density, closed loop | 100 kHz, resistors included | 26.9 | 31.9 | 36.1 | nV/rtHz | extracted |
+| Output noise, closed loop, integrated | differential, 10 Hz to 1 GHz into 2 pF | 233.9 | 270.4 | 312.3 | uV rms | extracted |
+| THD | 1 Vpp differential at 100 kHz, closed loop, 2 pF | -91.3 | -88.0 | -82.2 | dBc | model |
+| Input offset before trim, sigma | 20 mismatch samples a corner | 1109 | 1111 | 1124 | uV | extracted |
+| Input offset after trim | 20 mismatch samples a corner, largest magnitude | | 103.6 | 116.9 | uV | extracted |
+| Trim decision noise | referred to the input, estimate from .noise | 19.8 | 22.1 | 26.0 | uV rms | extracted |
+| Offset drift after a trim at 27 C | -40 to 85 C, box method, 20 samples at tt | 0.02 | 0.36 | 0.70 | uV/C | extracted |
+| Trim span, each side of mid-code | referred to the input | 6.92 | 7.31 | 7.47 | mV | extracted |
+| Trim step (LSB) | referred to the input, span over 31.5 codes | 220 | 232 | 237 | uV | extracted |
+| Settled output error after power-up and trim | nominal devices | 0.24 | 0.25 | 0.28 | mV | extracted |
+| Output common-mode error | -1 V to +1 V differential output, vcm 0.85 to 0.95 V | 0.98 | 1.88 | 2.58 | mV | extracted |
 | Trim DAC start-up | to 1 % after a 2 us supply ramp | 8.4 | 9.5 | 10.5 | us | DAC schematic |
 | Power | idle after trim, feedback network included, tt only | | 1.71 | | mW | extracted |
 
-For the offset after trim, Typ is the largest magnitude at tt and Max the largest at any corner. For the drift, Min, Typ and Max are the smallest, the mean and the largest of the 20 samples (sigma 0.19 uV/C). The trimmed codes lie between 26 and 39 at every corner, so the largest pre-trim offset of these 100 samples, 1.54 mV, uses a fifth of the span.
+For the offset after trim, Typ is the largest magnitude at tt and Max the largest at any corner. For the drift, Min, Typ and Max are the smallest, the mean and the largest of the 20 samples (sigma 0.23 uV/C). The trimmed codes lie between 24 and 41 at every corner, so the largest pre-trim offset of these 100 samples, 2.09 mV, uses less than a third of the span.
 
 The offset drift is read by `benches/drift.sp`. It trims at 27 C by the same six-step search on the output sign, using operating points, holds the code, and reads the offset at -40, 27 and 85 C. The drift is the spread of the three offsets over 125 C. It grows with the distance of the code from mid-code, which suggests that the trim current and the offset that it cancels have different temperature coefficients.
 
-The amplifier's noise is its differential output noise with noiseless feedback resistors, divided by the noise gain of 2. The closed-loop figure is the driver's own output noise, with its 10 kOhm resistors. Both come from ngspice's .noise on the operating point, with the trim DAC at mid-code.
+The amplifier's noise is its differential output noise with noiseless feedback resistors, divided by the noise gain of 2. The closed-loop figure is the driver's own output noise, with its 5 kOhm resistors. Both come from ngspice's .noise on the operating point, with the trim DAC at mid-code.
+
+## Noise into the SAR
+
+The SAR samples the driver's noise over the whole band that the loop and the 2 pF loads leave open, so for twelve bits the figure that counts is the integrated noise on the sampling capacitors, not the density at 100 kHz. The outnoise testbench runs ngspice's .noise on the closed-loop driver, with its own resistors and 50 Ohm sources, from 10 Hz to 1 GHz into the 2 pF loads, and integrates the differential output noise. The table puts it beside the 2 pF's own kT/C and the quantization noise of a 12-bit SAR over +-1 V differential (488 uV steps, 141 uV rms), and gives the SNR of a full-scale sine (0.707 V rms) with the three added in power.
+
+| Corner | Driver, 10 Hz to 1 GHz | kT/C of 2 pF, differential | Total with quantization | SNR | Effective bits |
+|---|---|---|---|---|---|
+| tt | 270.4 uV | 64.4 uV | 311.7 uV | 67.1 dB | 10.86 |
+| ss_cold | 233.9 uV | 56.7 uV | 278.9 uV | 68.1 dB | 11.02 |
+| ss_hot | 287.3 uV | 70.3 uV | 327.6 uV | 66.7 dB | 10.78 |
+| ff_cold | 250.0 uV | 56.7 uV | 292.6 uV | 67.7 dB | 10.95 |
+| ff_hot | 312.3 uV | 70.3 uV | 349.8 uV | 66.1 dB | 10.69 |
+
+A noiseless driver would leave 155 uV and 73.2 dB (11.86 bits) at tt, and one at the project's row of 141 uV would leave 70.6 dB (11.43 bits). The driver misses that row by a factor of 1.7 to 2.2, so it limits a 12-bit SAR to about 10.7 to 11.0 effective bits. The density is flat near 30 nV/rtHz from 100 kHz to 20 MHz at tt, of which the 5 kOhm resistors give 18 nV/rtHz, and it falls only above the output pole pair near 70 MHz (plot below). Most of the power above the loop's crossover comes from stage 2 and stage 3, which the class-A output stage cannot shed. The row stands in `signoff/pending` with its best figure, and the design notes record the attempts.
+
+## Trim decisions under noise
+
+ngspice's transients are noiseless, so the offset rows cannot see the noise that each comparator decision takes in. The decision testbench estimates it from .noise instead. It holds the comparator in its sample phase on the closed-loop driver at mid-code, integrates the noise at the latch input from 10 kHz to 1 GHz, and refers it to the amplifier input through the measured gain from there to the latch (the comparator's gain times the driver's noise gain of 2). Noise slower than a trim acts as offset, so the band starts at 10 kHz. The first preamplifier's band limit near 1 MHz keeps out most of the driver's wideband noise.
+
+| Corner | Decision noise | Trim step | Pre-trim sigma | Trim yield at 250 uV |
+|---|---|---|---|---|
+| tt | 22.1 uV | 232.2 uV | 1111 uV | 100.000 % |
+| ss_cold | 22.9 uV | 219.8 uV | 1124 uV | 100.000 % |
+| ss_hot | 25.5 uV | 234.2 uV | 1110 uV | 100.000 % |
+| ff_cold | 19.8 uV | 227.8 uV | 1118 uV | 100.000 % |
+| ff_hot | 26.0 uV | 237.0 uV | 1109 uV | 100.000 % |
+
+The yield is computed by `benches/datasheet/trim_yield.py`. It runs the controller's six-step search on 200 000 parts drawn with a fixed seed, each with a Gaussian pre-trim offset of the corner's sigma over its 20 mismatch samples, and adds Gaussian noise of the corner's decision noise to each of the six decisions. A part passes when the offset left after its final code is at most 250 uV. "100.000 %" means that none of the 200 000 failed. The script leaves out the DAC's step errors and the comparator's residual offset, which the offset row over mismatch covers. At the row's own limit of 55 uV the yield would be 99.92 % at ss_cold, and at the 110 uV that the comparator took in before its band limit, 96.2 %.
 
 ## Amplifier model
 
@@ -98,17 +140,19 @@ It then runs the model in Icarus. The unity-gain bandwidth comes from a sweep of
 
 | Corner | Transistors, UGB | Model, UGB | Error | THD (model) |
 |---|---|---|---|---|
-| tt | 49.9 MHz | 50.8 MHz | 1.8 % | -85.8 dBc |
-| ss_cold | 65.0 MHz | 66.3 MHz | 2.0 % | -86.1 dBc |
-| ss_hot | 45.3 MHz | 46.2 MHz | 1.8 % | -81.2 dBc |
-| ff_cold | 58.5 MHz | 59.5 MHz | 1.7 % | -89.0 dBc |
-| ff_hot | 43.4 MHz | 44.1 MHz | 1.6 % | -83.9 dBc |
+| tt | 28.4 MHz | 29.0 MHz | 2.3 % | -88.0 dBc |
+| ss_cold | 30.3 MHz | 31.0 MHz | 2.1 % | -88.6 dBc |
+| ss_hot | 23.3 MHz | 23.8 MHz | 2.1 % | -83.9 dBc |
+| ff_cold | 37.1 MHz | 38.1 MHz | 2.6 % | -91.3 dBc |
+| ff_hot | 28.8 MHz | 29.5 MHz | 2.4 % | -82.2 dBc |
+
+The model bench compares first 0 dB crossings, of the transistors' open-loop gain and of the model's. With the gain shelf gone they lie 5 to 10 % above the gain-bandwidth read from the slope.
 
 The specification allows 15 % between the model's and the transistors' unity-gain bandwidth. Note that the model's input noise is white at its 100 kHz density and leaves out the flicker noise below about 15 kHz.
 
 ## Trim controller
 
-The controller (`rtl/trim_ctrl.sv`) goes through the PDK's stock OpenROAD flow on sky130hd (`flow/run.sh`, `make flow`) to a routed block, timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The same run of `signoff run signoff/adc_driver.toml` gives a worst setup slack of 0.336 ns, a worst hold slack of 0.198 ns, and no routing, DRC or antenna violations.
+The controller (`rtl/trim_ctrl.sv`) goes through the PDK's stock OpenROAD flow on sky130hd (`flow/run.sh`, `make flow`) to a routed block, timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The same run of `signoff run signoff/adc_driver.toml` gives a worst setup slack of 0.382 ns, a worst hold slack of 0.195 ns, and no routing, DRC or antenna violations.
 
 The controller's sign-off bench (`benches/logic/run.sh`) fits the model at tt and runs 44 complete trims around it, with a behavioural comparator, over offsets of both signs, at and near code boundaries and beyond the span at both ends. Each trim must end on the code that leaves the smallest residual offset. It also checks restores with load, a trim after a restore, a load and a start while busy, and the sequence of every output. The reset bench resets four controllers, with the clock running and with it stopped, and counts unknown outputs. Both counts are 0 in this run.
 
@@ -116,7 +160,7 @@ The controller's sign-off bench (`benches/logic/run.sh`) fits the model at tt an
 
 Each plot is made by a committed script in `benches/datasheet` from a table that a bench writes, with `make datasheet`. Stage 1 is the extracted layout and every other block the schematic, with nominal devices.
 
-Open-loop gain and phase at the five corners (openloop bench). The phase at the open-loop 0 dB crossing is close to -180 deg. The amplifier is only used in the gain -1 loop, with a feedback factor of about one half, which crosses over near 11 MHz at tt with the margins above.
+Open-loop gain and phase at the five corners (openloop bench). The gain falls through 0 dB at -122 to -147 deg, with no shelf above unity. The amplifier is only used in the gain -1 loop, with a feedback factor of about one half, which crosses over near 13 MHz at tt with the margins above.
 
 ![Open-loop gain and phase](plots/openloop.png)
 
@@ -124,11 +168,11 @@ Settling of a 1 V differential output step at tt, with the 0.1 % band (settle be
 
 ![Settling step](plots/settle.png)
 
-Noise at tt, the amplifier referred to its input and the closed-loop output (the noise_sweep bench of `benches/datasheet/datasheet.toml`). Above the loop's crossover the noise gain is no longer 2, so the peak near 32 MHz is the loop's noise gain and not noise of the input pair.
+Noise at tt from 10 Hz to 1 GHz, the amplifier referred to its input and the closed-loop output (the noise_sweep bench of `benches/datasheet/datasheet.toml`). The closed-loop density stays near 30 nV/rtHz up to about 30 MHz and falls above the output pole pair near 70 MHz, and its integral into 2 pF is the 270 uV rms of the table. The rise near 20 MHz comes from the later stages once the loop runs out of gain, not from the input pair.
 
 ![Noise spectrum](plots/noise.png)
 
-Input-referred offset against trim code at tt, all 64 codes (the trim_sweep bench of the same configuration). One code step is 232.8 uV, and every step lies between 232.7 and 233.0 uV.
+Input-referred offset against trim code at tt, all 64 codes (the trim_sweep bench of the same configuration). One code step is 232.2 uV, and every step lies between 232.1 and 232.4 uV.
 
 ![Offset against trim code](plots/trim.png)
 
@@ -138,4 +182,6 @@ The drawn first stage with its trim DAC, 220 by 392 um (`layout/stage1.py`, plot
 
 ## Known limits
 
-Over 20 mismatch samples at ss_cold (`make mismatch`, outside CI) two figures of the project's own miss their limits. The output common-mode error reaches 70 mV against 10 mV, from mismatch in the DDA's folding sources, and the settled output error reaches 3.7 mV against 1 mV. The latter is gain error of the res_high_po ratio, which the offset trim cannot remove. Both stand in `signoff/pending`. Chopped operation is not part of this macro.
+The integrated output noise misses the project's row of 141 uV rms at every corner (233.9 to 312.3 uV, "Noise into the SAR" above). It stands in `signoff/pending` with its best figure.
+
+Over 20 mismatch samples at ss_cold (`make mismatch`, outside CI) two figures of the project's own miss their limits. The output common-mode error reaches 70 mV against 10 mV, from mismatch in the DDA's folding sources, and the settled output error reaches 4.8 mV against 1 mV. The latter is gain error of the 5 kOhm res_high_po ratio, which the offset trim cannot remove. Both stand in `signoff/pending`. Chopped operation is not part of this macro.

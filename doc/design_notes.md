@@ -199,7 +199,7 @@ In the routed controller, check_setup listed trim_start, load and code_in withou
 
 With the 2.3 kOhm Cm1 nulling resistor, its zero sat at 28 MHz, below the non-dominant pole pair near 70 MHz. The open-loop gain then stayed 2.5 to 5 dB above unity from about 14 to 45 MHz, with -159 to -181 deg of phase, so its first 0 dB crossing read 43 to 65 MHz while |A(f)| f on the -20 dB per decade part was 18.5 MHz at ss_hot (`signoff sim signoff/adc_driver.toml openloop`, extracted stage 1). The loop gain sat just under unity near -180 deg over that band, so the closed-loop noise density rose from 36 nV/rtHz at 1 MHz to 56 nV/rtHz at 32 MHz at tt. The openloop testbench now reads the gain-bandwidth from the slope as well, and ugb_mhz is the smaller of the two readings.
 
-The Cm1 resistor is now 0.64 kOhm, which puts its zero near 130 MHz, and the gain falls through 0 dB 6 to 10 % above the slope's reading at every corner. That cost phase margin, which came back from a larger Cf (0.2 to 0.8 pF) once the feedback resistors were 5 kOhm. Cm1 went from 2.5 to 1.9 pF, because the slope's reading at ss_hot needed about 15 % more. The same testbench now gives 22.2 to 33.9 MHz, with 57.4 deg of differential margin at ff_hot.
+The Cm1 resistor is now 0.64 kOhm, which puts its zero near 130 MHz, and the gain falls through 0 dB 5 to 10 % above the slope's reading at every corner. That cost phase margin, which came back from a larger Cf (0.2 to 0.8 pF) once the feedback resistors were 5 kOhm. Cm1 went from 2.5 to 1.9 pF, because the slope's reading at ss_hot needed about 15 % more. The sign-off run now gives 22.1 to 33.8 MHz, with 57.6 deg of differential margin at ff_hot.
 
 ## Integrated output noise over its row
 
@@ -213,7 +213,7 @@ The closed-loop driver put 372 uV rms at tt and 405 uV rms at ss_hot on its 2 pF
 | 4 | stage-3 sinks at half and a quarter of their gm (L = 2 and 4 um) | 250 and 238 uV | output common-mode error 8.8 and 25 mV (row 10 mV) |
 | 5 | stage-1 tail doubled with its loads and the DAC replica | 226 to 244 uV | amplifier noise 13.2 to 10.9 nV/rtHz, DC gain 74 dB, stage 1 out of headroom |
 
-The design that signs off is attempt 2 with Cm1 at 1.9 pF, which gives 234.5 uV at ss_cold to 313.7 uV at ff_hot. At ff_hot the sum of the contributions from .noise says where the rest comes from: the stage-3 sinks give 24 % of the power, the stage-1 pair 16 %, the stage-2 pair 15 %, the stage-1 loads 10 %, the stage-3 drivers 7 %, the Cm2 resistors 6 % and the feedback resistors 11 %. Most of the stage-2 and stage-3 share lies between the loop's crossover (11 to 17 MHz) and the pole pair near 70 MHz, where no loop gain is left to suppress it. A class-A output puts its sinks' noise current on the load with nothing to cancel it, and their gm cannot fall without the swing that the output common-mode row needs. Reaching 141 uV needs about twice gm1 for the band below the crossover and an output stage that makes much less noise current per unit of gm above it, which the specification's class-A stage does not allow. The row stands in the pending list with its best figure.
+The design that signs off is attempt 2 with Cm1 at 1.9 pF, which gives 233.9 uV at ss_cold to 312.3 uV at ff_hot in the clean-clone CI run (`signoff run signoff/adc_driver.toml`, extracted stage 1). At ff_hot the sum of the contributions from .noise says where the rest comes from: the stage-3 sinks give 24 % of the power, the stage-1 pair 16 %, the stage-2 pair 15 %, the stage-1 loads 10 %, the stage-3 drivers 7 %, the Cm2 resistors 6 % and the feedback resistors 11 %. Most of the stage-2 and stage-3 share lies between the loop's crossover (11 to 17 MHz) and the pole pair near 70 MHz, where no loop gain is left to suppress it. A class-A output puts its sinks' noise current on the load with nothing to cancel it, and their gm cannot fall without the swing that the output common-mode row needs. Reaching 141 uV needs about twice gm1 for the band below the crossover and an output stage that makes much less noise current per unit of gm above it, which the specification's class-A stage does not allow. The row stands in the pending list with its best figure.
 
 ## Decision noise through the comparator's bandwidth
 
