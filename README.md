@@ -120,7 +120,7 @@ make test       # builds everything, runs the controller's Icarus test and every
 make layout     # draws stage 1 with its trim DAC into build/layout/stage1.gds
 make flow       # routes the controller with the stock OpenROAD flow into build/flow and prints its slack and violations
 make datasheet  # reruns the benches behind the datasheet's plots and remakes doc/plots/*.png, outside CI (about 2 minutes)
-make crossings  # each block's shortest testbench at the crossing corners, outside CI (about 20 minutes)
+make crossings  # each block's shortest testbench at the crossing corners, outside CI (about 30 minutes)
 make mismatch   # the common-mode error and the function over 20 mismatch samples at ss_cold, outside CI
 ```
 

@@ -11,26 +11,31 @@ The five sign-off corners pair slow devices with high resistors and capacitors a
 
 ## Crossing runs
 
-All figures below come from `make crossings`, which runs `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0` for each testbench and corner and keeps the logs in build/crossings/. Stage 1 and its trim DAC are the extracted layout, every other block is the schematic. Every run ended without an error, and no block stopped working or missed a row.
+All figures below come from `make crossings`, which runs `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0` for each testbench and corner and keeps the logs in build/crossings/. Stage 1 and its trim DAC are the extracted layout, every other block is the schematic. They were run on the revision with the 5 kOhm feedback network, the 1.9 pF Cm1 and the band-limited comparator. Every run ended without an error, and no block stopped working or missed a row of the specification. The project's output_noise row misses at every crossing, as it does at the sign-off corners, so `make crossings` ends with a non-zero exit.
 
 | Testbench | Figure | Limit | ss_cold | ff_low_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| openloop | gain_db | at least 90 | 105.3 | 97.0 | 103.8 | 96.5 |
-| openloop | ugb_mhz | at least 20 | 65.1 | 42.2 | 61.2 | 43.1 |
-| loop | pm_deg, 2 pF and 0.3 pF | at least 55 | 77.4 to 83.6 | 62.5 to 69.8 | 67.1 to 74.9 | 71.5 to 77.2 |
-| cmloop | pm_deg, three loops and two loads | at least 45 | 86.2 to 118.9 | 88.5 to 124.8 | 84.9 to 123.4 | 88.5 to 120.4 |
-| cmloop | loop_gain_db, three loops | | 41.1 to 52.1 | 31.6 to 49.5 | 41.0 to 51.3 | 35.4 to 50.5 |
-| cmerror | error_mv | at most 10 | 1.73 | 2.41 | 0.82 | 2.22 |
-| noise | amp_nv | at most 18 | 10.82 | 15.01 | 10.70 | 15.22 |
-| noise | closed_loop_nv | | 32.1 | 40.0 | 29.6 | 43.1 |
-| trimspan | span_mv | at least 6 | 6.94 | 7.46 | 6.93 | 7.58 |
+| openloop | gain_db | at least 90 | 101.2 | 92.4 | 99.4 | 92.2 |
+| openloop | ugb_mhz (from the slope) | at least 20 | 28.7 | 25.6 | 35.5 | 21.2 |
+| openloop | crossing_mhz | | 30.4 | 28.1 | 39.4 | 22.1 |
+| loop | pm_deg, 2 pF and 0.3 pF | at least 55 | 70.3 to 76.9 | 57.6 to 66.0 | 61.0 to 69.7 | 65.8 to 72.2 |
+| cmloop | pm_deg, three loops and two loads | at least 45 | 85.3 to 123.8 | 88.1 to 113.1 | 84.1 to 109.9 | 88.0 to 125.0 |
+| cmloop | loop_gain_db, three loops | | 41.1 to 52.0 | 31.6 to 44.2 | 41.0 to 50.1 | 35.4 to 45.7 |
+| cmerror | error_mv | at most 10 | 1.84 | 2.52 | 1.13 | 2.26 |
+| noise | amp_nv | at most 18 | 10.80 | 14.98 | 10.67 | 15.18 |
+| noise | closed_loop_nv | | 27.3 | 35.3 | 25.8 | 37.2 |
+| outnoise | total_uv | at most 141 | 233.9 | 310.3 | 248.0 | 287.5 |
+| decision | noise_uv | at most 55 | 22.9 | 27.2 | 27.4 | 21.7 |
+| trimspan | span_mv | at least 6 | 6.92 | 7.43 | 6.90 | 7.56 |
 | dac_startup | startup_us | at most 12 | 9.15 | 9.75 | 9.15 | 9.55 |
 | comparator | errors | 0 | 0 | 0 | 0 | 0 |
-| comparator | delay_ns | | 1.87 | 1.31 | 1.98 | 1.14 |
+| comparator | delay_ns | | 1.88 | 1.31 | 1.99 | 1.14 |
 | trim_dac | span_mv (block alone) | | 6.83 | 7.48 | 6.83 | 7.54 |
-| function | error_mv | at most 1 | 0.43 | 0.57 | 0.76 | 0.60 |
-| function | offset_uv | at most 250 | 110.1 | 118.2 | 109.8 | 120.2 |
+| function | error_mv | at most 1 | 0.24 | 0.28 | 0.24 | 0.28 |
+| function | offset_uv | at most 250 | 109.8 | 117.9 | 109.5 | 119.9 |
 | function | power_mw | | 1.55 | 1.63 | 1.52 | 1.88 |
+
+The gain-bandwidth is lowest at ff_rc_high (21.2 MHz), where the high capacitor corner meets a hot pair, and the differential margin at ff_low_hot (57.6 deg). Both stay within their rows.
 
 The trim_dac block testbench first ran with a stale copy of the input pair (128/1 um) for its gm reference, which read a span of 6.15 mV at ss_cold. Its pair was brought to the drawn 160/2 um before the run above.
 
@@ -49,6 +54,6 @@ The smallest loop gain of a common-mode loop, 31.6 dB at ff_low_hot, belongs to 
 
 The output common mode moves with mismatch because the DDA's folding sources carry 25 uA each against about 11 uS of common-mode transconductance, so a 1 % mismatch between them is already about 20 mV at the output. Larger folding sources cut the spread to about a third in a few earlier runs, but brought back the power-up limit cycle at ss_cold (design notes, "Output common-mode offset under mismatch").
 
-The function error over mismatch is a gain error, not an offset. The 0 V step stays within 0.25 mV in every sample, while the +-0.5 V steps read up to 0.9 % away from -Rf/(Rin + Rs) (sample 9: 0.15 mV at 0 V, 4.8 mV at -0.5 V). It comes from the ratio mismatch of the 5 kOhm res_high_po resistors (1.41 by 20.5 um), whose smaller area gives each a larger sigma than the former 10 kOhm ones (3.7 mV worst over the same seeds). The same mismatch across the 0.15 V between the source and amplifier common modes raised the pre-trim sigma from 0.71 to 1.12 mV, which the trim removes. The trim removes offset only, so it cannot remove the gain error. The nominal row of the specification holds at every corner. Both misses stand in `signoff/pending`.
+The function error over mismatch is a gain error, not an offset. The 0 V step stays within 0.25 mV in every sample, while the +-0.5 V steps read up to 0.9 % away from -Rf/(Rin + Rs) (sample 9: 0.15 mV at 0 V, 4.8 mV at -0.5 V). It comes from the ratio mismatch of the 5 kOhm res_high_po resistors (1.41 by 20.5 um), whose smaller area gives each a larger sigma than the former 10 kOhm ones (3.7 mV worst over the same seeds). The same mismatch across the 0.15 V between the source and amplifier common modes raised the pre-trim sigma from 0.71 to 1.12 mV. The trim removes that offset, but not the gain error. The nominal row of the specification holds at every corner. Both misses stand in `signoff/pending`.
 
 These figures come from `make mismatch` on the revision with the 5 kOhm network, the 1.9 pF Cm1 and the band-limited comparator.
