@@ -4,7 +4,8 @@
 module trim_ctrl_tb;
 
     localparam int PERIOD       = 1000;     // ns, 1 MHz trim clock
-    localparam int TRIM_CYCLES  = 30;
+    localparam int DECISION_CYCLES = 5;
+    localparam int TRIM_CYCLES  = 6 * DECISION_CYCLES;
     localparam int START_CYCLES = 3;        // trim_start edge to busy, input changing mid-cycle
     localparam int SWEEP_STEPS  = 1300;     // 0.05 u steps each side, so +-65 u
     localparam int MAX_CYCLES   = 400000;   // whole run
@@ -108,8 +109,8 @@ module trim_ctrl_tb;
         if (!monitor_on || !rst_n) begin
             busy_cycles = 0;
         end else if (busy) begin
-            p = busy_cycles % 5;
-            d = busy_cycles / 5;
+            p = busy_cycles % DECISION_CYCLES;
+            d = busy_cycles / DECISION_CYCLES;
             n = 5 - d;
 
             if (busy_cycles >= TRIM_CYCLES) begin

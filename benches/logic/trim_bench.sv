@@ -4,7 +4,8 @@
 module trim_bench;
 
     localparam real PERIOD_NS   = 1000.0;   // 1 MHz trim clock
-    localparam int  TRIM_CYCLES = 30;
+    localparam int  DECISION_CYCLES = 5;
+    localparam int  TRIM_CYCLES = 6 * DECISION_CYCLES;
     localparam int  MAX_WAIT    = 80;       // cycles, any single wait
     localparam real MAX_TIME_NS = 20.0e6;
 
@@ -134,7 +135,7 @@ module trim_bench;
                 busy_cycles++;
                 if (busy_cycles == TRIM_CYCLES + 1)
                     fail($sformatf("busy high for more than %0d cycles", TRIM_CYCLES));
-                if (busy_cycles > 1 && code !== last_code && (busy_cycles - 1) % 5 != 0)
+                if (busy_cycles > 1 && code !== last_code && (busy_cycles - 1) % DECISION_CYCLES != 0)
                     fail($sformatf("code moved from %0d to %0d in busy cycle %0d", last_code, code,
                                    busy_cycles - 1));
             end else begin
