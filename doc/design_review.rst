@@ -124,8 +124,8 @@ names the test or run that now covers it.
        results recorded in the crossings record.
      - ``.ci/run`` on a clean clone with every part built (the drawn first stage with its DRC, LVS and
        extraction, the model at every corner, the drift testbench, the controller's testbench and flow, and all
-       four planted faults, with the output-noise and decision-noise testbenches): 22.0 minutes on 8 cores and
-       144.3 core-minutes of CPU.
+       four planted faults, with the output-noise and decision-noise testbenches): 19.7 minutes on 8 cores and
+       128.7 core-minutes of CPU.
    * - D1
      - The output common mode moves with mismatch. Over 20 samples at ss_cold the error reaches 70 mV against
        the 10 mV row (1.7 mV without mismatch), because the DDA's folding sources carry 25 uA against about
