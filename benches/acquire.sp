@@ -33,6 +33,7 @@ XIACQB acq_b 0 0 vdd vdd acq_n sky130_fd_sc_hd__inv_2
 XBRST reset 0 0 vdd vdd reset_n sky130_fd_sc_hd__buf_2
 
 * sampling switches and capacitors
+* The transmission gates are the SAR's own input switches. The reset switch empties 2 pF within a few ns.
 XTNP voutp acq_n sampp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTPP voutp acq_b sampp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRP sampp reset_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
