@@ -2,50 +2,77 @@
 .subckt cmfb_dda voutp voutn vcm vcmfb3 ibda vdd vss
 
 * junctions: ad = as = 0.29 W, pd = ps = W + 0.58 nf
-* tail bias diode, 10 uA from the leg
-XMBD ibda ibda vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
+* The output common mode moves by each source's current mismatch over the pairs' transconductance.
+* Every current source that the offset sees is therefore long, large and sits on res_high_po, so its
+* current is set mostly by the resistor: 0.1 V at the tails, 0.3 V at the mirror, 0.16 V at the
+* folding sources, which is all the room that the folding nodes leave under vdd.
 
-* pair on voutp against vcm, 5 uA a side
-* Native devices, because their sources stay between 0.3 and 1.25 V for gates from 0.4 to 1.4 V.
-* An lvt pair would need its sources below vss at the bottom, and a PMOS pair above vdd at the top.
-* The 160 kOhm between the split tails keeps the pair linear over 0.55 V each way.
-XMA1 x voutp sa1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-XMA2 y vcm sa2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-XRA sa1 sa2 vss sky130_fd_pr__res_high_po w=0.35 l=160
-XMTA1 sa1 ibda vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-XMTA2 sa2 ibda vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+* tail bias diode, 10 uA from the leg, the same as one tail
+XMBD ibda ibda nbd vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=18.56 as=18.56 pd=73.28 ps=73.28
+XRBD nbd vss vss sky130_fd_pr__res_high_po w=5.73 l=170
+
+* pair on voutp against vcm, 10 uA a side
+* Native devices, because their sources stay between 0.35 and 1.3 V for gates from 0.4 to 1.4 V.
+* 75 kOhm between the split tails keeps each pair linear over 0.55 V each way with twice the
+* transconductance of 5 uA tails on 150 kOhm. The resistor is wide, because a mismatch between the
+* two pairs' resistors sets their gains apart and moves the common mode at the ends of the swing.
+* 160/0.9 natives, whose threshold mismatch goes straight to the output common mode.
+XMA1 x voutp sa1 vss sky130_fd_pr__nfet_03v3_nvt w=160 l=0.9 nf=32 ad=46.4 as=46.4 pd=178.56 ps=178.56
+XMA2 y vcm sa2 vss sky130_fd_pr__nfet_03v3_nvt w=160 l=0.9 nf=32 ad=46.4 as=46.4 pd=178.56 ps=178.56
+XRA sa1 sa2 vss sky130_fd_pr__res_high_po w=1.41 l=320
+XMTA1 sa1 ibda ta1 vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=18.56 as=18.56 pd=73.28 ps=73.28
+XMTA2 sa2 ibda ta2 vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=18.56 as=18.56 pd=73.28 ps=73.28
+XRTA1 ta1 vss vss sky130_fd_pr__res_high_po w=5.73 l=170
+XRTA2 ta2 vss vss sky130_fd_pr__res_high_po w=5.73 l=170
 
 * pair on voutn against vcm
-XMB1 x voutn sb1 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-XMB2 y vcm sb2 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-XRB sb1 sb2 vss sky130_fd_pr__res_high_po w=0.35 l=160
-XMTB1 sb1 ibda vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-XMTB2 sb2 ibda vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XMB1 x voutn sb1 vss sky130_fd_pr__nfet_03v3_nvt w=160 l=0.9 nf=32 ad=46.4 as=46.4 pd=178.56 ps=178.56
+XMB2 y vcm sb2 vss sky130_fd_pr__nfet_03v3_nvt w=160 l=0.9 nf=32 ad=46.4 as=46.4 pd=178.56 ps=178.56
+XRB sb1 sb2 vss sky130_fd_pr__res_high_po w=1.41 l=320
+XMTB1 sb1 ibda tb1 vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=18.56 as=18.56 pd=73.28 ps=73.28
+XMTB2 sb2 ibda tb2 vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=18.56 as=18.56 pd=73.28 ps=73.28
+XRTB1 tb1 vss vss sky130_fd_pr__res_high_po w=5.73 l=170
+XRTB2 tb2 vss vss sky130_fd_pr__res_high_po w=5.73 l=170
 
-* PMOS bias diode, 10 uA
-XMNP vbp ibda vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+* folding bias, 25 uA: 2.5 tail legs, device and resistor scaled together
+XMNP vbp ibda np vss sky130_fd_pr__nfet_01v8 w=160 l=8 nf=40 ad=46.4 as=46.4 pd=183.2 ps=183.2
+XRNP np vss vss sky130_fd_pr__res_high_po w=5.73 l=68.4
+XMPB vbp vbp pb vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=6 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+XRPB vdd pb vss sky130_fd_pr__res_high_po w=5.73 l=115
 
-* folding sources, 25 uA: 10 uA for the pairs and 15 uA for the cascodes
-* Each source must carry more than the 20 uA that both pairs can steer into it, or its node falls to
-* vss under a large common-mode error and the loop stops pulling back.
-XMPX x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=45.8 ps=45.8
-XMPY y vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=45.8 ps=45.8
+* folding sources, 25 uA: 20 uA for the pairs and 5 uA for the cascodes
+* Their mismatch is divided by the pairs' transconductance, so the current is kept just above what
+* the pairs take at rest. Large area, because pfet_01v8_lvt matches poorly.
+XMPX x vbp px vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=6 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+XRPX vdd px vss sky130_fd_pr__res_high_po w=5.73 l=115
+XMPY y vbp py vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=6 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+XRPY vdd py vss sky130_fd_pr__res_high_po w=5.73 l=115
 
-* cascode gate: a cascode copy at its current density, 10 uA below a 25 kOhm drop
-* The folding nodes then sit near vdd - 0.25 V at every corner, which saturates the sources and
-* leaves the native pair its drain voltage with a gate at 1.4 V.
-XMNC cascode ibda vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-XRC vdd drop vss sky130_fd_pr__res_high_po w=0.35 l=25
-XMPC cascode cascode drop vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* starvation clamp
+* When the pairs steer more into one folding node than its source gives, that node pulls the other
+* down through a diode, so neither falls below its pair's sources. Both diodes sit at 0 V at rest,
+* so they neither leak nor add offset.
+XMQX x x y vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMQY y y x vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
-* cascodes, 15 uA
-XMKX xo cascode x vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=13.74 ps=13.74
-XMKY vcmfb3 cascode y vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=13.74 ps=13.74
+* cascode gate: a cascode copy at its current density, 10 uA below a 23 kOhm drop
+* The folding nodes sit about 0.3 V below vdd. Higher, the sources lose output resistance and the
+* cascodes' mismatch reaches the output; lower, the natives lose their drain voltage at a 1.4 V gate.
+XMNC cascode ibda nc vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=18.56 as=18.56 pd=73.28 ps=73.28
+XRNC nc vss vss sky130_fd_pr__res_high_po w=5.73 l=170
+XRC vdd drop vss sky130_fd_pr__res_high_po w=0.35 l=24
+XMPC cascode cascode drop vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
-* mirror: the output sits near the sink gates, at about their current density
-XMNX xo xo vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=5.22 as=5.22 pd=23.22 ps=23.22
-XMNY vcmfb3 xo vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=5.22 as=5.22 pd=23.22 ps=23.22
+* cascodes, 5 uA, long for matching
+XMKX xo cascode x vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64
+XMKY vcmfb3 cascode y vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64
+
+* mirror, 5 uA on 0.3 V of degeneration
+* Kept at L = 2, because a longer mirror puts its pole near 2 MHz and slows the common-mode kick.
+XMNX xo xo nx vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+XRNX nx vss vss sky130_fd_pr__res_high_po w=1.41 l=230
+XMNY vcmfb3 xo ny vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+XRNY ny vss vss sky130_fd_pr__res_high_po w=1.41 l=230
 
 * compensation: Miller across the sinks, from each output to their gates
 XCCP voutp vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
