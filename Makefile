@@ -11,10 +11,13 @@ all: netlists logic-build function
 include mk/logic.mk
 
 # generated netlists, remade from their scripts
-netlists: ip/trim_dac.spice
+netlists: ip/trim_dac.spice ip/feedback.spice
 
 ip/trim_dac.spice: ip/trim_dac.py
 	$(PYTHON) ip/trim_dac.py
+
+ip/feedback.spice: ip/feedback.py
+	$(PYTHON) ip/feedback.py
 
 # drawn first stage, needs the klayout module
 layout: build/layout/stage1.gds

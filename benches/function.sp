@@ -16,7 +16,9 @@ vsn sn 0 pwl(0 0 2u 0.6 50u 0.6 50.002u 0.85 53u 0.85 53.002u 0.6 56u 0.6 56.002
 rsp sp vinp 50
 rsn sn vinn 50
 
-* replica of one feedback resistor at about its working voltage, for the ideal gain at the corner
+* replica of one feedback resistor, for the ideal gain at the corner
+* Each resistor is a square array of these units, as many groups in series as units in parallel,
+* so one unit has its value. It sits at the resistor's working voltage.
 vreplica replica 0 0.15
 XRREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 
