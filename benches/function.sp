@@ -20,7 +20,7 @@ rsn sn vinn 50
 * Each resistor is a square array of these units, as many groups in series as units in parallel,
 * so one unit has its value. It sits at the resistor's working voltage.
 vreplica replica 0 0.15
-XRREPLICA replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRREPLICA replica 0 0 sky130_fd_pr__res_high_po w=2.85 l=42.63
 
 * trim clock, reset and start, 2 ns edges
 vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
