@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COMPENSATION = {"cm1": "XCM1P", "rz1": "XRZ1P", "cm2": "XCM2P", "rz2": "XRZ2P"}
 LIFTED = ("XCM1P", "XCM1N", "XCM2P", "XCM2N", "XRZ1P", "XRZ1N", "XRZ2P", "XRZ2N")
 BRANCH_NODES = ("z1p", "z1n", "z2p", "z2n")
-NETWORK = {"rin": "XRIP", "rf": "XRFP"}
+# Each feedback resistor is a square array of equal units, so one unit has its value.
+NETWORK = {"rin": "xrinp_1_1", "rf": "xrfp_1_1"}
 
 NOISE_POINT = 100e3
 SWEEP = (5e6, 500e6, 31)            # model's open-loop sweep: first, last, points
