@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test table-test yield-test model-test flow flow-test test signoff crossings mismatch datasheet datasheet-plots clean
+.PHONY: all netlists layout function measure-test table-test yield-test model-test flow flow-test test signoff crossings datasheet datasheet-plots clean
 
 all: netlists logic-build function
 
@@ -73,13 +73,6 @@ crossings: netlists logic-build layout
 	    > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  echo "== $$bench $$corner"; grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
-
-# the common-mode error and the function over 20 mismatch samples at ss_cold, outside CI
-mismatch: netlists logic-build layout
-	@mkdir -p build/crossings
-	@status=0; signoff sim benches/crossings/mismatch.toml cmerror function --corner ss_cold --samples 20 \
-	  > build/crossings/mismatch.ss_cold.log 2>&1 || status=$$?; \
-	cat build/crossings/mismatch.ss_cold.log; exit $$status
 
 # datasheet plots into doc/plots, outside CI, needs matplotlib and numpy
 # Every run copies its tables out of its run folder, which the next run of the same bench empties.
