@@ -19,8 +19,8 @@ rinp vinp inn 5k noisy=0
 rfp voutp inn 5k noisy=0
 rinn vinn inp 5k noisy=0
 rfn voutn inp 5k noisy=0
-cfp voutp inn 0.8p
-cfn voutn inp 0.8p
+cfp voutp inn 1.6p
+cfn voutn inp 1.6p
 XBIAS ibias ibt1 ibl1 ib2 ibda ibot ibdac ibcmp vcasn vs2ref vdd 0 bias_gen
 XAMP inp inn voutp voutn vcm ibt1 ibl1 ib2 ibda ibot ibdac vcasn vs2ref vdd 0 0 0 0 0 0
 + vcmfb1 vcmfb1 g2 g2 vcmfb3 vcmfb3 vdd 0 amp

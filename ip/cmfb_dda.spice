@@ -75,6 +75,8 @@ XMNY vcmfb3 xo ny vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=1
 XRNY ny vss vss sky130_fd_pr__res_high_po w=1.41 l=230
 
 * compensation: Miller across the sinks, from each output to their gates
+* About 1 pF each, four times the first value: the pairs' doubled transconductance made the loop
+* ring after a sampling capacitor pulled the outputs down, and the larger capacitors damp it.
 XCCP voutp vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCN voutn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
