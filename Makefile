@@ -64,7 +64,7 @@ signoff: netlists logic-build layout
 
 # each block's shortest testbench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold ff_low_hot ss_rc_low ff_rc_high
-CROSSING_BENCHES := openloop loop cmloop cmerror noise outnoise decision trimspan dac_startup comparator trim_dac function
+CROSSING_BENCHES := openloop loop cmloop cmerror acquire powerup noise outnoise decision trimspan dac_startup comparator trim_dac function
 
 crossings: netlists logic-build layout
 	@mkdir -p build/crossings
