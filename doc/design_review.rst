@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, and again later from the plan 
 The first landing was then read as a whole (C1 to C4), and the changes that mended it were read once more by a
 reviewer who had no part in them (D1 to D6). The signed-off landing was read again as an SoC integrator with a
 12-bit SAR would read it (E1 to E11), and the fixes proposed there were checked by hand before any was built
-(P1 to P5). The rows of those two reviews that are not here yet stand open for later work. Each fault below was shown with a failing case. The last column
+(P1 to P5). The drafted repairs of E1 to E5 were read once more before they were built (Q1 to Q5). The rows of
+these reviews that are not here yet stand open for later work. Each fault below was shown with a failing case. The last column
 names the test or run that now covers it.
 
 .. list-table::
@@ -131,19 +132,17 @@ names the test or run that now covers it.
        the 10 mV row (1.7 mV without mismatch), because the DDA's folding sources carry 25 uA against about
        11 uS of common-mode transconductance.
      - medium
-     - Not mended. A resistive sense with an undegenerated pair would cut it about tenfold but is no longer a
-       differential-difference amplifier, and larger folding sources brought back the power-up limit cycle at
-       ss_cold. Listed in the pending list.
-     - ``make mismatch`` (cmerror over 20 samples at ss_cold), recorded in the crossings record.
+     - Mended with E1, which keeps the differential-difference amplifier. Larger folding sources alone had
+       brought back the power-up limit cycle at ss_cold.
+     - project row output_common_mode_mismatch over 20 samples at every corner (E1).
    * - D2
      - The settled output error over mismatch reaches 3.7 mV against 1 mV. It is the gain error of the
        10 kOhm res_high_po ratio, about 0.27 % sigma for each resistor, which the offset trim cannot remove.
        At ss_rc_low about 0.5 mV of the nominal 0.76 mV error is the ideal's fixed 10 kOhm against the
        low resistor corner.
      - medium
-     - Not mended. Halving the gain sigma needs four times the resistor area. Listed in the pending list.
-     - ``make mismatch`` (function over 20 samples at ss_cold), recorded in the crossings record. With the 5 kOhm
-       network it reaches 4.8 mV.
+     - Mended with E2, 36 times the resistor area in square arrays.
+     - project row function_mismatch over 20 samples at every corner (E2).
    * - D3
      - The stage-1 fixed loads had 0.408 V against a Vdsat of 0.424 V at ff_hot, while the cascodes kept
        0.35 V.
@@ -169,6 +168,27 @@ names the test or run that now covers it.
      - low
      - The design notes give the measured figure. Gain margin is not a row of the specification.
      - loop bench (phase margin row).
+   * - E1
+     - The output common mode moved about 43 mV rms with mismatch, 70 mV at worst of 20 samples at ss_cold. The
+       folding sources made 88 % of the variance, carrying 25 uA against about 11 uS of common-mode
+       transconductance.
+     - high
+     - Every current source of the DDA sits at long L on a res_high_po resistor that sets most of its current, the
+       folding current is cut to what the pairs take plus 5 uA, two diodes between the folding nodes replace the
+       surplus that kept them from starving, the pairs run twice the transconductance on wide degeneration
+       resistors, and the natives are 160/0.9 um (design notes, "Output common-mode offset under mismatch,
+       measured by device").
+     - cmoffset testbench, project row output_common_mode_mismatch (at most 10 mV, 20 samples at every corner);
+       cmerror, cmloop and powerup testbenches at every corner.
+   * - E2
+     - The gain error of the res_high_po ratio gave 3.7 mV (10 kOhm) and then 4.76 mV (5 kOhm) of settled output
+       error over 20 samples at ss_cold, against 1 mV.
+     - medium
+     - Each Rin and Rf is a square array of nine 2.85 by 42.63 um units, 36 times the area of the single
+       resistor, for one common-centroid array of both halves. Cf went from 0.8 to 1.6 pF to hold pm_dm at
+       ff_hot.
+     - project row function_mismatch (function.error_mv over 20 samples at every corner); loop testbench at
+       every corner.
    * - E3
      - The function testbench took its ideal gain as -10 kOhm / (10 kOhm + 50 Ohm) at every corner, while R is
        about 14 % off at the resistor corners, so up to 0.40 mV of the 1 mV row was the testbench's own error.
@@ -177,6 +197,16 @@ names the test or run that now covers it.
        voltage, and compares against -R / (R + 50 Ohm).
      - ``tests/cases/measure_function.sp`` (a 4.3 kOhm replica, where the nominal formula would be 3.3 mV off) and
        ``measure_void_function_replica.sp`` (no replica, must fail); the function rows at every corner.
+   * - E5
+     - The SAR's load was a static 2 pF. A 2 pF capacitor reset to 0 V and switched onto each output pulls the
+       output common mode about 0.5 V down, past the DDA's linear range.
+     - medium
+     - An acquisition testbench on kit transmission gates driven through kit inverters, at +1 V and -1 V
+       differential. With the DDA's doubled transconductance the output loop rang after each acquisition, and
+       its Miller capacitors went from 0.24 pF to about 1 pF.
+     - acquire testbench, project row output_acquisition (within 0.24 mV of the final value in at most 250 ns,
+       every corner), with the lowest output common mode reported;
+       ``tests/cases/measure_acquisition.sp`` and its void cases.
    * - E9
      - The driver put 362 uV rms at tt and 396 uV rms at ss_hot of noise on the SAR's 2 pF loads (10 Hz to
        100 MHz), 2.5 times the 141 uV of 12-bit quantization noise over +-1 V.
@@ -211,6 +241,14 @@ names the test or run that now covers it.
      - The loop's shape came first, then 5 kOhm feedback resistors. The gain-bandwidth is held to 22.1 to
        33.8 MHz, and the noise row stays open (E9).
      - outnoise and openloop testbenches at every corner, power at tt.
+   * - P2
+     - Longer DDA sources alone would give about 11 mV rms, while the worst of 20 samples needs about 4.5 mV rms,
+       and the folding nodes have only about 0.25 V to vdd at ss_cold.
+     - high
+     - A budget over every source and pair of the DDA, measured by device and by type of device in each sample,
+       with area and resistor drop where the headroom allows (E1). The sigma at rest is 1.4 to 1.6 mV.
+     - cmoffset testbench over 20 samples at every corner; powerup testbench on a 50 us supply ramp at every
+       corner.
    * - P3
      - A vote of strobes would need 6 to 8 strobes a decision and multiply the function testbench's trim time.
      - high
@@ -223,3 +261,23 @@ names the test or run that now covers it.
      - Stage 1 kept its current and sizes, so the replica and the drawing did not change. The redraw in the
        literal style waits for the drawing step.
      - trimspan testbench at every corner (6.92 mV at least), ``signoff run signoff/stage1.toml``.
+   * - Q2
+     - The common-mode sweep of 27 operating points over 20 samples at every corner would cost about 42
+       core-minutes of CI.
+     - medium
+     - The cmoffset testbench takes three operating points (at rest and at both ends of the swing, vcm 0.9 V) over
+       the samples, and the nominal row keeps the full sweep.
+     - the CI time and CPU in the README, with each new testbench's CPU.
+   * - Q3
+     - The acquisition testbench would have landed after the circuit that it tests, and at 0 V differential it
+       passes without the output moving.
+     - medium
+     - The testbench came with the DDA's rework and runs at +1 V and -1 V differential. Its measurement voids a
+       run that does not reach full scale of both signs.
+     - acquire testbench at every corner, ``tests/cases/measure_void_acquisition_zero.sp``.
+   * - Q4
+     - The array that meets 1 mV adds about 0.2 pF to each resistor, which would cost 2.5 to 3 deg of pm_dm at
+       ff_hot, where 2.6 deg were left.
+     - medium
+     - Cf went from 0.8 to 1.6 pF with the arrays.
+     - loop testbench at every corner, function_mismatch row.

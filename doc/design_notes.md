@@ -226,3 +226,29 @@ The comparator testbench put small steps only after large steps of the opposite 
 ## Trim clock set by recovery, not by sample settling
 
 The stage-2 clamps release when sample rises, so whatever is still decaying at the first preamplifier's output from the previous decision lands on the latch. It has the three cycles of az, az and gap to decay, and recovery from a 10 mV decision is about 25 % slower than the small-signal pole at ss_hot (310 ns against 246 ns). Allowing 10 uV, a fifth of the smallest decision, after a 10 mV decision needs a cycle of at least 2.3 time constants, so the clock may reach 1.4 MHz and not the 2.5 MHz that the pole alone suggested. The comparator testbench passes at every corner at 1.4 MHz (`signoff sim benches/crossings/crossings.toml comparator --corner C --samples 0 --at tclk=714n`) and misses 2 of 10 decisions at ss_hot at 2.5 MHz.
+
+## Output common-mode offset under mismatch, measured by device
+
+Over 20 samples at ss_cold the output common mode reached 70 mV against the project's row of 10 mV. The sensitivity of the output common mode to each device's threshold (a 1 mV source in series with its gate) times the kit's sigma gave 38.8 mV rms at rest, of which the folding sources made 36.8 mV and the mirror 9.8 mV (hand decks of the cmoffset circuit, schematic DDA). Each folding source carried 25 uA against a transconductance of about 11 uS per folding node, so 1 % between the two sources was already 20 mV.
+
+The first rework put every current source that the offset sees at long L on a res_high_po resistor that sets most of its current, cut the folding current to 12.5 uA (10 uA for the pairs and 2.5 uA for the cascodes) and kept the folding nodes from starving with two diodes between them instead of surplus current. Three things failed on the way:
+
+- With a 37 kOhm cascode-gate drop the folding nodes sat 0.44 V below vdd at ss_hot, and a native with its gate at 1.4 V kept only 0.04 V of drain voltage. The drop went to 27 kOhm.
+- The budget first took the natives' threshold sigma as the kit's 6 mV um, but the kit multiplies it by 1.37 for this device. The first 20 samples gave 8.9 mV against a predicted 2 mV rms, and the natives went from 20/0.9 to 80/0.9 um.
+- A 4/8 um mirror on 80 kOhm put the mirror pole near 2 MHz, and the common-mode kick of the settle testbench took 242 ns at ff_hot. The mirror went back to L = 2 um.
+
+That design met the row with 9.57 mV at ss_hot (`signoff sim signoff/adc_driver.toml cmoffset --samples 20`, extracted stage 1), which left no margin.
+
+Doubling the pairs' transconductance (10 uA tails on 75 kOhm) and the natives' area then moved the worst sample only from 9.57 to 8.73 mV. A degenerated source's share of the offset goes as its threshold mismatch over its resistor drop, times the pairs' current over their transconductance. That last ratio is the pairs' linear range, which the swing fixes, so only area and resistor drop can reduce it. We then split each sample's offset by type, setting one of the kit's mismatch parameters to zero inside the DDA alone, which keeps every random draw in place. The PMOS, NMOS, native and resistor shares were each about 1 to 2 mV rms. The scatter at the ends of the swing came from the 0.35 um wide resistors between the split tails, whose heads alone have about 10 % sigma and set the two pairs' gains apart. Those resistors are now 1.41 um wide.
+
+Raising the folding nodes by 40 mV (a 20 kOhm cascode-gate drop) halved the systematic rise at the ends of the swing at ss_hot, but the sources lost output resistance and the cascodes' mismatch reached the output, so the PMOS share rose to 2.0 mV rms and the worst sample to 8.2 mV. The cascodes are now 32/4 um, the mirror 16/2 um on a 0.3 V drop, and the cascode-gate drop 23 kOhm. Over 20 samples at each corner the worst is 5.93 mV (ss_hot), with a sigma at rest of 1.43 to 1.64 mV (hand runs of the cmoffset circuit printing each operating point, extracted stage 1).
+
+## Common-mode ringing after a sampling capacitor
+
+With the DDA's transconductance doubled, the output loop crossed over higher and rang at about 5 MHz after a sampling capacitor reset to 0 V pulled the outputs down. The acquire testbench took 248 ns at ss_hot against its row of 250 ns, where the previous DDA took 124 ns (`signoff sim signoff/adc_driver.toml acquire`, extracted stage 1). A mirror bypassed by 2 pF or a smaller mirror gave 220 ns. The Miller capacitors from each output to the sink gates went from 0.24 pF to about 1 pF, which gave 88 ns at ss_hot and 82 ns at worst over the corners, and the common-mode margin rose to at least 85 deg. They load each output by about 1 pF in differential mode, which cost 2.8 deg of pm_dm at ff_hot.
+
+## Gain error of the feedback ratio
+
+The settled output error over 20 samples at ss_cold reached 4.76 mV against 1 mV, because each 1.41 by 20.5 um res_high_po resistor has about 0.38 % sigma in its body and 5 % in its head. Each resistor became 36 such units, 6 groups in series of 6 in parallel. With Cf left at 0.8 pF, pm_dm at ff_hot fell from 57.6 to 55.0 deg, because the arrays put about 0.12 pF more on each summing node. A sweep of Cf at ff_hot gave 56.2 deg at 0.98 pF, 59.7 deg at 1.59 pF and 61.2 deg at 1.95 pF, where settling at ss_hot slowed from 113 to 132 ns, so Cf is now 1.6 pF. Over 20 samples at each corner the error was 0.79 to 0.83 mV, and the pre-trim sigma fell from 1.12 to 0.84 mV (`signoff sim signoff/adc_driver.toml function --samples 20`, extracted stage 1). An 8 by 8 array gave 0.58 mV at ss_cold but needs 1.8 times the area.
+
+The 144 units brought 164 internal nodes, and a function run took 53 s of CPU instead of 38 s, about 26 core-minutes more in CI. The arrays are now 3 by 3 units of 2.85 by 42.63 um, the same area with a quarter of the units. The wider units' heads match better, and the arrays bring 44 internal nodes.
