@@ -39,7 +39,7 @@ Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steere
 
 ## Operation
 
-In normal operation the driver is an inverting amplifier at a gain of one, set by two 5 kOhm res_high_po resistors on each side. The differential output follows -(vinp - vinn) within the settling time below, and the output common mode sits at vcm.
+In normal operation the driver is an inverting amplifier at a gain of one, set by two 5 kOhm res_high_po resistors on each side. Each resistor is a square array of nine equal units, so that the gain of both halves matches to about 0.05 %. The differential output follows -(vinp - vinn) within the settling time below, and the output common mode sits at vcm.
 
 The code register is volatile, so a code must be trimmed or restored after every power-up. The trim DAC's reference needs up to 10.5 us from the start of a 2 us supply ramp to come within 1 %, so trim_start must not rise before 12 us.
 
@@ -57,6 +57,8 @@ The trim clock may run at up to 1.4 MHz. The comparator's first preamplifier is 
 | supply vdd | 1.71 to 1.89 V | every testbench at the five corners |
 | temperature | -40 to 85 C | every testbench at the five corners |
 | load on each output | 2 pF, and 0.3 pF with the sampling capacitors off | loop and settle testbenches |
+| acquisition | a 2 pF capacitor reset to 0 V switched onto each output through the SAR's transmission gate, at +-1 V differential | acquire testbench |
+| supply ramp | 2 us to 50 us from 0 V, vcm ramped with vdd | function and powerup testbenches |
 | source common mode | 0.6 V through 50 Ohm | every closed-loop testbench |
 | ibias | 10 uA into the pin | every testbench |
 | trim clock | up to 1.4 MHz, 1 MHz nominal | comparator testbench at 1.4 MHz, whole circuit at 1 MHz |
@@ -72,27 +74,32 @@ Every figure comes from the run `signoff run signoff/adc_driver.toml` on this re
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | DC gain, open loop | feedback network and 2 pF as load | 92.6 | 98.5 | 101.2 | dB | extracted |
-| Gain-bandwidth, open loop | least \|A(f)\| f from 1 MHz up to the first 0 dB crossing | 22.1 | 26.5 | 33.8 | MHz | extracted |
-| First 0 dB crossing, open loop | | 23.4 | 28.4 | 37.2 | MHz | extracted |
-| Phase margin, differential loop | 2 pF and 0.3 pF loads | 57.6 | 63.4 | 76.9 | deg | extracted |
-| Phase margin, common-mode loops | stage 1, stage 2 and output loops, 2 pF and 0.3 pF | 85.3 | 85.6 | 123.8 | deg | extracted |
-| Settling to 0.1 % | 1 V differential output step, 2 pF and 0.3 pF | 54.7 | 81.3 | 95.5 | ns | extracted |
+| Gain-bandwidth, open loop | least \|A(f)\| f from 1 MHz up to the first 0 dB crossing | 21.8 | 26.3 | 33.8 | MHz | extracted |
+| First 0 dB crossing, open loop | | 21.9 | 26.4 | 34.1 | MHz | extracted |
+| Phase margin, differential loop | 2 pF and 0.3 pF loads | 57.3 | 63.5 | 77.1 | deg | extracted |
+| Phase margin, common-mode loops | stage 1, stage 2 and output loops, 2 pF and 0.3 pF | 85.3 | 85.6 | 115.6 | deg | extracted |
+| Settling to 0.1 % | 1 V differential output step, 2 pF and 0.3 pF | 59.5 | 88.8 | 113.1 | ns | extracted |
+| Acquisition settling to 0.24 mV | 2 pF reset to 0 V switched onto each output, +-1 V differential | 57.9 | 57.9 | 81.9 | ns | extracted |
+| Output common mode during acquisition | lowest, same condition | 0.39 | 0.44 | 0.48 | V | extracted |
 | Input noise density, amplifier | 100 kHz, trim at mid-code | 10.8 | 13.1 | 14.9 | nV/rtHz | extracted |
 | Output noise density, closed loop | 100 kHz, resistors included | 26.9 | 31.9 | 36.1 | nV/rtHz | extracted |
-| Output noise, closed loop, integrated | differential, 10 Hz to 1 GHz into 2 pF | 233.9 | 270.4 | 312.3 | uV rms | extracted |
-| THD | 1 Vpp differential at 100 kHz, closed loop, 2 pF | -91.3 | -88.0 | -82.2 | dBc | model |
-| Input offset before trim, sigma | 20 mismatch samples a corner | 1109 | 1111 | 1124 | uV | extracted |
-| Input offset after trim | 20 mismatch samples a corner, largest magnitude | | 103.6 | 116.9 | uV | extracted |
-| Trim decision noise | referred to the input, estimate from .noise | 19.8 | 22.1 | 26.0 | uV rms | extracted |
-| Offset drift after a trim at 27 C | -40 to 85 C, box method, 20 samples at tt | 0.02 | 0.36 | 0.70 | uV/C | extracted |
+| Output noise, closed loop, integrated | differential, 10 Hz to 1 GHz into 2 pF | 201.7 | 239.4 | 281.1 | uV rms | extracted |
+| THD | 1 Vpp differential at 100 kHz, closed loop, 2 pF | -91.4 | -88.1 | -82.2 | dBc | model |
+| Input offset before trim, sigma | 20 mismatch samples a corner | 848 | 851 | 862 | uV | extracted |
+| Input offset after trim | 20 mismatch samples a corner, largest magnitude | | 112.5 | 129.3 | uV | extracted |
+| Trim decision noise | referred to the input, estimate from .noise | 19.8 | 22.0 | 25.9 | uV rms | extracted |
+| Offset drift after a trim at 27 C | -40 to 85 C, box method, 20 samples at tt | 0.04 | 0.24 | 0.58 | uV/C | extracted |
 | Trim span, each side of mid-code | referred to the input | 6.92 | 7.31 | 7.47 | mV | extracted |
 | Trim step (LSB) | referred to the input, span over 31.5 codes | 220 | 232 | 237 | uV | extracted |
-| Settled output error after power-up and trim | nominal devices | 0.24 | 0.25 | 0.28 | mV | extracted |
-| Output common-mode error | -1 V to +1 V differential output, vcm 0.85 to 0.95 V | 0.98 | 1.88 | 2.58 | mV | extracted |
+| Settled output error after power-up and trim | nominal devices | 0.23 | 0.25 | 0.28 | mV | extracted |
+| Settled output error after power-up and trim | 20 mismatch samples a corner, largest | | 0.68 | 0.78 | mV | extracted |
+| Output common-mode error | -1 V to +1 V differential output, vcm 0.85 to 0.95 V, nominal devices | 0.54 | 0.99 | 2.92 | mV | extracted |
+| Output common-mode error | at rest and at +-1 V differential output, vcm 0.9 V, 20 mismatch samples a corner, largest | | 4.75 | 5.87 | mV | extracted |
+| Output common mode after a 50 us supply ramp | off vcm, inputs at 0.6 V | 0.46 | 0.65 | 0.82 | mV | extracted |
 | Trim DAC start-up | to 1 % after a 2 us supply ramp | 8.4 | 9.5 | 10.5 | us | DAC schematic |
-| Power | idle after trim, feedback network included, tt only | | 1.71 | | mW | extracted |
+| Power | idle after trim, feedback network included, tt only | | 1.73 | | mW | extracted |
 
-For the offset after trim, Typ is the largest magnitude at tt and Max the largest at any corner. For the drift, Min, Typ and Max are the smallest, the mean and the largest of the 20 samples (sigma 0.23 uV/C). The trimmed codes lie between 24 and 41 at every corner, so the largest pre-trim offset of these 100 samples, 2.09 mV, uses less than a third of the span.
+For the offset after trim, Typ is the largest magnitude at tt and Max the largest at any corner. For the drift, Min, Typ and Max are the smallest, the mean and the largest of the 20 samples (sigma 0.14 uV/C). The trimmed codes lie between 26 and 39 at every corner, so the largest pre-trim offset of these 100 samples, 1.69 mV, uses less than a quarter of the span. The rows over mismatch give the largest of the 20 samples at tt as Typ and the largest at any corner as Max.
 
 The offset drift is read by `benches/drift.sp`. It trims at 27 C by the same six-step search on the output sign, using operating points, holds the code, and reads the offset at -40, 27 and 85 C. The drift is the spread of the three offsets over 125 C. It grows with the distance of the code from mid-code, which suggests that the trim current and the offset that it cancels have different temperature coefficients.
 
@@ -104,13 +111,13 @@ The SAR samples the driver's noise over the whole band that the loop and the 2 p
 
 | Corner | Driver, 10 Hz to 1 GHz | kT/C of 2 pF, differential | Total with quantization | SNR | Effective bits |
 |---|---|---|---|---|---|
-| tt | 270.4 uV | 64.4 uV | 311.7 uV | 67.1 dB | 10.86 |
-| ss_cold | 233.9 uV | 56.7 uV | 278.9 uV | 68.1 dB | 11.02 |
-| ss_hot | 287.3 uV | 70.3 uV | 327.6 uV | 66.7 dB | 10.78 |
-| ff_cold | 250.0 uV | 56.7 uV | 292.6 uV | 67.7 dB | 10.95 |
-| ff_hot | 312.3 uV | 70.3 uV | 349.8 uV | 66.1 dB | 10.69 |
+| tt | 239.4 uV | 64.4 uV | 285.2 uV | 67.9 dB | 10.98 |
+| ss_cold | 201.7 uV | 56.7 uV | 252.5 uV | 68.9 dB | 11.16 |
+| ss_hot | 250.9 uV | 70.3 uV | 296.3 uV | 67.6 dB | 10.93 |
+| ff_cold | 224.0 uV | 56.7 uV | 270.7 uV | 68.3 dB | 11.06 |
+| ff_hot | 281.1 uV | 70.3 uV | 322.2 uV | 66.8 dB | 10.81 |
 
-A noiseless driver would leave 155 uV and 73.2 dB (11.86 bits) at tt, and one at the project's row of 141 uV would leave 70.6 dB (11.43 bits). The driver misses that row by a factor of 1.7 to 2.2, so it limits a 12-bit SAR to about 10.7 to 11.0 effective bits. The density is flat near 30 nV/rtHz from 100 kHz to 20 MHz at tt, of which the 5 kOhm resistors give 18 nV/rtHz, and it falls only above the output pole pair near 70 MHz (plot below). Most of the power above the loop's crossover comes from stage 2 and stage 3, which the class-A output stage cannot shed. The row stands in `signoff/pending` with its best figure, and the design notes record the attempts.
+A noiseless driver would leave 155 uV and 73.2 dB (11.86 bits) at tt, and one at the project's row of 141 uV would leave 70.6 dB (11.43 bits). The driver misses that row by a factor of 1.4 to 2.0, so it limits a 12-bit SAR to about 10.8 to 11.2 effective bits. The figures are 10 to 14 % below those of the previous revision, which had Cf at 0.8 pF and the previous DDA. The fall was not split between the two changes. The density is flat near 30 nV/rtHz from 100 kHz to 20 MHz at tt, of which the 5 kOhm resistors give 18 nV/rtHz, and it falls only above the output pole pair near 70 MHz (plot below). Most of the power above the loop's crossover comes from stage 2 and stage 3, which the class-A output stage cannot shed. The row stands in `signoff/pending` with its best figure, and the design notes record the attempts.
 
 ## Trim decisions under noise
 
@@ -118,13 +125,13 @@ ngspice's transients are noiseless, so the offset rows cannot see the noise that
 
 | Corner | Decision noise | Trim step | Pre-trim sigma | Trim yield at 250 uV |
 |---|---|---|---|---|
-| tt | 22.1 uV | 232.2 uV | 1111 uV | 100.000 % |
-| ss_cold | 22.9 uV | 219.8 uV | 1124 uV | 100.000 % |
-| ss_hot | 25.5 uV | 234.2 uV | 1110 uV | 100.000 % |
-| ff_cold | 19.8 uV | 227.8 uV | 1118 uV | 100.000 % |
-| ff_hot | 26.0 uV | 237.0 uV | 1109 uV | 100.000 % |
+| tt | 22.0 uV | 232.2 uV | 851 uV | 100.000 % |
+| ss_cold | 22.8 uV | 219.8 uV | 862 uV | 100.000 % |
+| ss_hot | 25.4 uV | 234.2 uV | 857 uV | 100.000 % |
+| ff_cold | 19.8 uV | 227.8 uV | 848 uV | 100.000 % |
+| ff_hot | 25.9 uV | 237.0 uV | 849 uV | 100.000 % |
 
-The yield is computed by `benches/datasheet/trim_yield.py`. It runs the controller's six-step search on 200 000 parts drawn with a fixed seed, each with a Gaussian pre-trim offset of the corner's sigma over its 20 mismatch samples, and adds Gaussian noise of the corner's decision noise to each of the six decisions. A part passes when the offset left after its final code is at most 250 uV. "100.000 %" means that none of the 200 000 failed. The script leaves out the DAC's step errors and the comparator's residual offset, which the offset row over mismatch covers. At the row's own limit of 55 uV the yield would be 99.92 % at ss_cold, and at the 110 uV that the comparator took in before its band limit, 96.2 %.
+The yield is computed by `benches/datasheet/trim_yield.py`. It runs the controller's six-step search on 200 000 parts drawn with a fixed seed, each with a Gaussian pre-trim offset of the corner's sigma over its 20 mismatch samples, and adds Gaussian noise of the corner's decision noise to each of the six decisions. A part passes when the offset left after its final code is at most 250 uV. "100.000 %" means that none of the 200 000 failed. The script leaves out the DAC's step errors and the comparator's residual offset, which the offset row over mismatch covers. At the row's own limit of 55 uV the yield would be 99.91 % at ss_cold, and at the 110 uV that the comparator took in before its band limit, 96.1 %.
 
 ## Amplifier model
 
@@ -140,15 +147,15 @@ It then runs the model in Icarus. The unity-gain bandwidth comes from a sweep of
 
 | Corner | Transistors, UGB | Model, UGB | Error | THD (model) |
 |---|---|---|---|---|
-| tt | 28.4 MHz | 29.0 MHz | 2.3 % | -88.0 dBc |
-| ss_cold | 30.3 MHz | 31.0 MHz | 2.1 % | -88.6 dBc |
-| ss_hot | 23.3 MHz | 23.8 MHz | 2.1 % | -83.9 dBc |
-| ff_cold | 37.1 MHz | 38.1 MHz | 2.6 % | -91.3 dBc |
-| ff_hot | 28.8 MHz | 29.5 MHz | 2.4 % | -82.2 dBc |
+| tt | 26.4 MHz | 27.6 MHz | 4.7 % | -88.1 dBc |
+| ss_cold | 28.5 MHz | 29.8 MHz | 4.5 % | -88.8 dBc |
+| ss_hot | 21.9 MHz | 22.8 MHz | 4.4 % | -83.9 dBc |
+| ff_cold | 34.0 MHz | 35.8 MHz | 5.2 % | -91.4 dBc |
+| ff_hot | 26.4 MHz | 27.7 MHz | 5.0 % | -82.2 dBc |
 
 The model bench compares first 0 dB crossings, of the transistors' open-loop gain and of the model's. With the gain shelf gone they lie 5 to 10 % above the gain-bandwidth read from the slope.
 
-The specification allows 15 % between the model's and the transistors' unity-gain bandwidth. Note that the model's input noise is white at its 100 kHz density and leaves out the flicker noise below about 15 kHz.
+The specification allows 15 % between the model's and the transistors' unity-gain bandwidth. The model's open-loop load is the feedback network's resistance alone, read from one unit of each array. In this revision Cf doubled and the DDA's Miller capacitors grew, the transistors' crossing fell by about 7 %, and the model's error rose from 2.1 to 2.6 % to 4.4 to 5.2 %. Note that the model's input noise is white at its 100 kHz density and leaves out the flicker noise below about 15 kHz.
 
 ## Trim controller
 
@@ -160,7 +167,7 @@ The controller's sign-off bench (`benches/logic/run.sh`) fits the model at tt an
 
 Each plot is made by a committed script in `benches/datasheet` from a table that a bench writes, with `make datasheet`. Stage 1 is the extracted layout and every other block the schematic, with nominal devices.
 
-Open-loop gain and phase at the five corners (openloop bench). The gain falls through 0 dB at -122 to -147 deg, with no shelf above unity. The amplifier is only used in the gain -1 loop, with a feedback factor of about one half, which crosses over near 13 MHz at tt with the margins above.
+Open-loop gain and phase at the five corners (openloop bench). The gain falls through 0 dB at -128 to -151 deg, with no shelf above unity. The amplifier is only used in the gain -1 loop, with a feedback factor of about one half, which crosses over near 13 MHz at tt with the margins above.
 
 ![Open-loop gain and phase](plots/openloop.png)
 
@@ -168,7 +175,7 @@ Settling of a 1 V differential output step at tt, with the 0.1 % band (settle be
 
 ![Settling step](plots/settle.png)
 
-Noise at tt from 10 Hz to 1 GHz, the amplifier referred to its input and the closed-loop output (the noise_sweep bench of `benches/datasheet/datasheet.toml`). The closed-loop density stays near 30 nV/rtHz up to about 30 MHz and falls above the output pole pair near 70 MHz, and its integral into 2 pF is the 270 uV rms of the table. The rise near 20 MHz comes from the later stages once the loop runs out of gain, not from the input pair.
+Noise at tt from 10 Hz to 1 GHz, the amplifier referred to its input and the closed-loop output (the noise_sweep bench of `benches/datasheet/datasheet.toml`). The closed-loop density stays near 30 nV/rtHz up to about 30 MHz and falls above the output pole pair near 70 MHz, and its integral into 2 pF is the 239 uV rms of the table. The rise near 20 MHz comes from the later stages once the loop runs out of gain, not from the input pair.
 
 ![Noise spectrum](plots/noise.png)
 
@@ -184,4 +191,4 @@ The drawn first stage with its trim DAC, 220 by 392 um (`layout/stage1.py`, plot
 
 The integrated output noise misses the project's row of 141 uV rms at every corner (233.9 to 312.3 uV, "Noise into the SAR" above). It stands in `signoff/pending` with its best figure.
 
-Over 20 mismatch samples at ss_cold (`make mismatch`, outside CI) two figures of the project's own miss their limits. The output common-mode error reaches 70 mV against 10 mV, from mismatch in the DDA's folding sources, and the settled output error reaches 4.8 mV against 1 mV. The latter is gain error of the 5 kOhm res_high_po ratio, which the offset trim cannot remove. Both stand in `signoff/pending`. Chopped operation is not part of this macro.
+The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.87 mV against 10 mV and 0.78 mV against 1 mV at worst. Chopped operation is not part of this macro.
