@@ -121,12 +121,12 @@ names the test or run that now covers it.
      - medium
      - The function bench waits 12 us instead of 20 us before the pre-trim offset, which needed the faster trim
        DAC reference, and its transient runs on KLU. A trim decision takes 5 clk cycles instead of 8, which
-       shortens the transient from 77 to 59 us. Crossings and mismatch sweeps are make targets with their
-       results recorded in the crossings record.
+       shortens the transient from 77 to 59 us. The crossing runs are a make target with their results in the
+       crossings record, and the common-mode row over mismatch takes three operating points a sample (Q2).
      - ``.ci/run`` on a clean clone with every part built (the drawn first stage with its DRC, LVS and
-       extraction, the model at every corner, the drift testbench, the controller's testbench and flow, and all
-       four planted faults, with the output-noise and decision-noise testbenches): 19.7 minutes on 8 cores and
-       128.7 core-minutes of CPU.
+       extraction, the model at every corner, the drift testbench, the controller's testbench and flow, all
+       four planted faults, and the mismatch, acquisition and power-up rows): 26.3 minutes on 8 cores and
+       178.3 core-minutes of CPU.
    * - D1
      - The output common mode moves with mismatch. Over 20 samples at ss_cold the error reaches 70 mV against
        the 10 mV row (1.7 mV without mismatch), because the DDA's folding sources carry 25 uA against about

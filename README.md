@@ -131,7 +131,7 @@ make crossings  # each block's shortest testbench at the crossing corners, outsi
 
 `make test` is what CI runs (`.ci/run`). The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The last clean-clone run of `.ci/run` (8 cores, empty HOME, under `/usr/bin/time`) took 19.7 minutes and 128.7 core-minutes of CPU (126.4 user, 2.3 system). Two earlier clean-clone runs of the same circuit took 20.6 and 22.0 minutes and 133.6 and 144.3 core-minutes, so these figures move by about 10 % from run to run. Most of it is the 105 runs of the function testbench, about 55 s of CPU each with the drawn first stage extracted. A trim decision takes 5 clk cycles, so the function testbench's transient is 59 us, but most of its time goes into the clock and control edges rather than the quiet time between them. From single runs of each bench, the model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about an hour.
+The last clean-clone run of `.ci/run` on this revision (8 cores, empty HOME, under `/usr/bin/time`) took 26.3 minutes and 178.3 core-minutes of CPU (175.1 user, 3.2 system). A run of `make test` in a working tree of the same revision took 24.9 minutes and 166.3 core-minutes, and earlier clean-clone runs moved by about 10 % from run to run. Most of it is the 105 runs of the function testbench, about 55 s of CPU each with the drawn first stage extracted. The feedback arrays are nine wide units a resistor, because a first array of 36 small units a resistor made each function run 39 % slower. A trim decision takes 5 clk cycles, so the function testbench's transient is 59 us, but most of its time goes into the clock and control edges rather than the quiet time between them. The testbenches that came with the mismatch rows add about 15 core-minutes for the 100 runs of cmoffset (885 s of ngspice over one sign-off run's 100 samples), about 5 for acquire (50 to 65 s a run) and about 3 for powerup (25 to 45 s a run), from single runs at tt. From single runs of the older benches, the model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about 90 minutes, and about 20 core-minutes of the 200 are left for the extraction of the signal path.
 
 Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain with the gain-bandwidth read from the slope, settling, trim span, input noise, integrated output noise, decision noise referred to the input, referred noise of a block, start-up time, output common-mode error, the trim search step, the box drift and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure. The scripts that compute figures outside ngspice have their own known-answer tests, all run by `make test`: `tests/run_model_tests.py` (the model's fit and figures), `tests/run_logic_counts.sh` (the controller bench's counts), `tests/run_flow_figures.sh` (the flow's slack and violations), `tests/run_bench_table.py` (the tables behind the plots) and `tests/run_trim_yield.py` (the trim yield of `benches/datasheet/trim_yield.py`).
 

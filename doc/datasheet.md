@@ -191,4 +191,4 @@ The drawn first stage with its trim DAC, 220 by 392 um (`layout/stage1.py`, plot
 
 The integrated output noise misses the project's row of 141 uV rms at every corner (233.9 to 312.3 uV, "Noise into the SAR" above). It stands in `signoff/pending` with its best figure.
 
-The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.87 mV against 10 mV and 0.78 mV against 1 mV at worst. Chopped operation is not part of this macro.
+The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.87 mV against 10 mV and 0.78 mV against 1 mV at worst. During a slow supply ramp at ss_cold the outputs can swing about +-1 V differential while vdd passes from about 1.25 to 1.48 V, below the operating range, and they settle before vdd reaches 1.71 V (design notes, "Differential burst during a slow supply ramp"). Chopped operation is not part of this macro.

@@ -252,3 +252,7 @@ With the DDA's transconductance doubled, the output loop crossed over higher and
 The settled output error over 20 samples at ss_cold reached 4.76 mV against 1 mV, because each 1.41 by 20.5 um res_high_po resistor has about 0.38 % sigma in its body and 5 % in its head. Each resistor became 36 such units, 6 groups in series of 6 in parallel. With Cf left at 0.8 pF, pm_dm at ff_hot fell from 57.6 to 55.0 deg, because the arrays put about 0.12 pF more on each summing node. A sweep of Cf at ff_hot gave 56.2 deg at 0.98 pF, 59.7 deg at 1.59 pF and 61.2 deg at 1.95 pF, where settling at ss_hot slowed from 113 to 132 ns, so Cf is now 1.6 pF. Over 20 samples at each corner the error was 0.79 to 0.83 mV, and the pre-trim sigma fell from 1.12 to 0.84 mV (`signoff sim signoff/adc_driver.toml function --samples 20`, extracted stage 1). An 8 by 8 array gave 0.58 mV at ss_cold but needs 1.8 times the area.
 
 The 144 units brought 164 internal nodes, and a function run took 53 s of CPU instead of 38 s, about 26 core-minutes more in CI. The arrays are now 3 by 3 units of 2.85 by 42.63 um, the same area with a quarter of the units. The wider units' heads match better, and the arrays bring 44 internal nodes.
+
+## Differential burst during a slow supply ramp
+
+On a 75 us supply ramp at ss_cold, with vcm ramped alongside and the inputs at 0.6 V, the outputs swing about +-1 V differential between 55 and 65 us, while vdd passes from about 1.25 to 1.48 V, and settle before the supply reaches 1.71 V (a hand deck of the driver run through `signoff sim` at every corner, extracted stage 1). The same deck showed the burst with the previous DDA and with the first rework of it, and on this design no other sign-off corner shows it. It lies below the specification's supply range and dies out there, so the powerup testbench (50 us ramp) judges only the settled end, and the cause is not mended. A system that samples during its own supply ramp must wait for the supply.
