@@ -141,7 +141,7 @@ names the test or run that now covers it.
        At ss_rc_low about 0.5 mV of the nominal 0.76 mV error is the ideal's fixed 10 kOhm against the
        low resistor corner.
      - medium
-     - Mended with E2, 36 times the resistor area in square arrays.
+     - Mended with E2, about 38 times the resistor area in square arrays.
      - project row function_mismatch over 20 samples at every corner (E2).
    * - D3
      - The stage-1 fixed loads had 0.408 V against a Vdsat of 0.424 V at ff_hot, while the cascodes kept
@@ -184,7 +184,7 @@ names the test or run that now covers it.
      - The gain error of the res_high_po ratio gave 3.7 mV (10 kOhm) and then 4.76 mV (5 kOhm) of settled output
        error over 20 samples at ss_cold, against 1 mV.
      - medium
-     - Each Rin and Rf is a square array of nine 2.85 by 42.63 um units, 36 times the area of the single
+     - Each Rin and Rf is a square array of nine 2.85 by 42.63 um units, about 38 times the area of the single
        resistor, for one common-centroid array of both halves. Cf went from 0.8 to 1.6 pF to hold pm_dm at
        ff_hot.
      - project row function_mismatch (function.error_mv over 20 samples at every corner); loop testbench at

@@ -251,7 +251,7 @@ With the DDA's transconductance doubled, the output loop crossed over higher and
 
 The settled output error over 20 samples at ss_cold reached 4.76 mV against 1 mV, because each 1.41 by 20.5 um res_high_po resistor has about 0.38 % sigma in its body and 5 % in its head. Each resistor became 36 such units, 6 groups in series of 6 in parallel. With Cf left at 0.8 pF, pm_dm at ff_hot fell from 57.6 to 55.0 deg, because the arrays put about 0.12 pF more on each summing node. A sweep of Cf at ff_hot gave 56.2 deg at 0.98 pF, 59.7 deg at 1.59 pF and 61.2 deg at 1.95 pF, where settling at ss_hot slowed from 113 to 132 ns, so Cf is now 1.6 pF. Over 20 samples at each corner the error was 0.79 to 0.83 mV, and the pre-trim sigma fell from 1.12 to 0.84 mV (`signoff sim signoff/adc_driver.toml function --samples 20`, extracted stage 1). An 8 by 8 array gave 0.58 mV at ss_cold but needs 1.8 times the area.
 
-The 144 units brought 164 internal nodes, and a function run took 53 s of CPU instead of 38 s, about 26 core-minutes more in CI. The arrays are now 3 by 3 units of 2.85 by 42.63 um, the same area with a quarter of the units. The wider units' heads match better, and the arrays bring 44 internal nodes.
+The 144 units brought 164 internal nodes, and a function run took 53 s of CPU instead of 38 s, about 26 core-minutes more in CI. The arrays are now 3 by 3 units of 2.85 by 42.63 um, 5 % more area with a quarter of the units. The wider units' heads match better, and the arrays bring 44 internal nodes.
 
 ## Differential burst during a slow supply ramp
 
