@@ -39,7 +39,7 @@ Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steere
 
 ## Operation
 
-In normal operation the driver is an inverting amplifier at a gain of one, set by two 5 kOhm res_high_po resistors on each side. Each resistor is a square array of nine equal units, so that the gain of both halves matches to about 0.05 %. The differential output follows -(vinp - vinn) within the settling time below, and the output common mode sits at vcm.
+In normal operation the driver is an inverting amplifier at a gain of one, set by two 5 kOhm res_high_po resistors on each side. Each resistor is a square array of nine equal units, which by the kit's mismatch coefficients holds the ratio of Rf to Rin in each half to about 0.1 % sigma. The differential output follows -(vinp - vinn) within the settling time below, and the output common mode sits at vcm.
 
 The code register is volatile, so a code must be trimmed or restored after every power-up. The trim DAC's reference needs up to 10.5 us from the start of a 2 us supply ramp to come within 1 %, so trim_start must not rise before 12 us.
 
