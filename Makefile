@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test table-test yield-test model-test flow flow-test test signoff crossings datasheet datasheet-plots clean
+.PHONY: all netlists layout function measure-test table-test yield-test model-test split-test flow flow-test test signoff crossings datasheet datasheet-plots clean
 
 all: netlists logic-build function
 
@@ -45,6 +45,10 @@ yield-test:
 model-test:
 	$(PYTHON) tests/run_model_tests.py
 
+# known-answer runs of the integrated noise split, needs numpy
+split-test:
+	$(PYTHON) tests/run_noise_split.py
+
 # trim controller through the stock OpenROAD flow, about 2 CPU-minutes
 flow:
 	flow/run.sh
@@ -54,7 +58,7 @@ flow-test:
 	tests/run_flow_figures.sh
 
 # everything from source, the controller, measurement, yield, model and flow-reader tests, then sign-off on every configuration
-test: netlists logic-test logic-count-test measure-test table-test yield-test model-test flow-test signoff
+test: netlists logic-test logic-count-test measure-test table-test yield-test model-test split-test flow-test signoff
 
 signoff: netlists logic-build layout
 	@status=0; for config in $(CONFIGS); do \

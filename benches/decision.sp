@@ -56,17 +56,22 @@ let source_ac = v(sp)-v(sn)
 * noise band
 * The comparator takes the driver's output only from sample on, so the driver's noise reaches the
 * latch with no auto-zero. Noise slower than a whole trim (30 us) moves all six decisions alike
-* and acts as offset, so the band starts at 10 kHz. The preamplifiers' own noise is sampled twice,
-* as the stage-2 clamps release at sample and again at strobe one cycle later. That takes out what
-* is slower than about 160 kHz and doubles the power of the rest, which .noise in one phase cannot
-* see. Both are small next to the driver's noise (about 2 uV at tt). The comparator passes almost
-* nothing above 100 MHz, and 1 GHz closes the band.
-noise v(xdut.xcmp.lp, xdut.xcmp.ln) vsp dec 20 10k 1g
+* and acts as offset, so the band starts at 10 kHz. The comparator passes almost nothing above
+* 100 MHz, and 1 GHz closes the band.
+noise v(xdut.xcmp.lp, xdut.xcmp.ln) vsp dec 20 10k 1g 1
+write decision.raw
 let latch_total = onoise_total
 let latch_ac = ac1.latch_ac
 let out_ac = ac1.out_ac
 let source_ac = ac1.source_ac
 .include $ROOT/benches/measure/decision_noise.inc
+
+* the comparator's own noise
+* The stage-2 clamps release at sample and the latch fires at strobe one cycle later, and the
+* comparator's own noise, through a pole of 160 to 245 ns, is sampled afresh at each. The two
+* samples are uncorrelated, so its share counts a second time in power, which one .noise run in
+* the sample phase cannot see. benches/decision_share.py adds it from the
+* per-device shares in decision.raw.
 echo "note: decision noise is an estimate from .noise in the sample phase, not from a transient"
 .endc
 .end

@@ -1,4 +1,4 @@
-* decision noise referred to the amplifier input, in uV rms
+* latch noise of one sample referred to the amplifier input, in uV rms
 * The caller gives latch_total, the integrated noise at the latch input in V rms, and three
 * differential phasors from one ac frequency in the passband: latch_ac at the latch input, out_ac
 * at the driver output and source_ac across the driver's sources. The amplifier's input noise
@@ -27,7 +27,7 @@ end
 
 let cmp_gain = mag(latch_ac/out_ac)
 let noise_gain = 1+mag(out_ac/source_ac)
-let noise_uv = 1e6*latch_total/(cmp_gain*noise_gain)
+let once_uv = 1e6*latch_total/(cmp_gain*noise_gain)
 echo "cmp_gain = $&cmp_gain"
 echo "noise_gain = $&noise_gain"
-echo "noise_uv = $&noise_uv"
+echo "once_uv = $&once_uv"

@@ -25,10 +25,10 @@ let source_ac = ac1.source_ac
 let fc = 1/(2*pi*100e3*1e-12)
 let band = atan(1e9/fc)-atan(10e3/fc)
 let expected = 1e6*sqrt(4*1.380649e-23*300.15*100e3*fc*band)/80
-if abs(noise_uv/expected-1) < 0.01
+if abs(once_uv/expected-1) < 0.01
   echo "PASS noise referred through both gains"
 else
-  echo "FAIL noise_uv $&noise_uv, expected $&expected"
+  echo "FAIL once_uv $&once_uv, expected $&expected"
 end
 if abs(noise_gain/4-1) < 0.001
   echo "PASS noise gain one more than the inverting gain"

@@ -213,7 +213,46 @@ The closed-loop driver put 372 uV rms at tt and 405 uV rms at ss_hot on its 2 pF
 | 4 | stage-3 sinks at half and a quarter of their gm (L = 2 and 4 um) | 250 and 238 uV | output common-mode error 8.8 and 25 mV (row 10 mV) |
 | 5 | stage-1 tail doubled with its loads and the DAC replica | 226 to 244 uV | amplifier noise 13.2 to 10.9 nV/rtHz, DC gain 74 dB, stage 1 out of headroom |
 
-The design that signs off is attempt 2 with Cm1 at 1.9 pF, which gives 233.9 uV at ss_cold to 312.3 uV at ff_hot in the clean-clone CI run (`signoff run signoff/adc_driver.toml`, extracted stage 1). At ff_hot the sum of the contributions from .noise says where the rest comes from: the stage-3 sinks give 24 % of the power, the stage-1 pair 16 %, the stage-2 pair 15 %, the stage-1 loads 10 %, the stage-3 drivers 7 %, the Cm2 resistors 6 % and the feedback resistors 11 %. Most of the stage-2 and stage-3 share lies between the loop's crossover (11 to 17 MHz) and the pole pair near 70 MHz, where no loop gain is left to suppress it. A class-A output puts its sinks' noise current on the load with nothing to cancel it, and their gm cannot fall without the swing that the output common-mode row needs. Reaching 141 uV needs about twice gm1 for the band below the crossover and an output stage that makes much less noise current per unit of gm above it, which the specification's class-A stage does not allow. The row stands in the pending list with its best figure.
+The design that signed off then was attempt 2 with Cm1 at 1.9 pF, at 233.9 uV at ss_cold to 312.3 uV at ff_hot in its clean-clone CI run (`signoff run signoff/adc_driver.toml`, extracted stage 1). The arrayed feedback network and Cf at 1.6 pF later brought it to 201.7 to 281.1 uV. The cause that this note first gave, stage 2 and stage 3 above the crossover, was read from the device sum alone and not from a split by band, and the next note replaces it.
+
+## Integrated output noise by band and by block
+
+The outnoise testbench now splits its figure. It finds the loop's crossover and the frequency where the loop's phase reaches -180 deg from Tian's probe in the same deck, runs .noise with every device's share, and `benches/noise_split.py` integrates each block's share over four bands: below 1 MHz, from there to the crossover, from there to the -180 deg point, and above it. Above that point the loop no longer suppresses anything, and the pole pair lies close to it. The split below is from `signoff sim signoff/adc_driver.toml outnoise --corner tt,ff_hot` with stage 1 extracted, in uV rms.
+
+| tt, 239.4 uV | below 1 MHz | 1 MHz to 13.4 MHz | 13.4 to 44.9 MHz | above 44.9 MHz | whole band |
+|---|---|---|---|---|---|
+| stage 1 | 25.8 | 84.0 | 97.1 | 40.3 | 137.0 |
+| stage 2 | 0.5 | 24.0 | 82.4 | 57.7 | 103.4 |
+| stage-3 sinks | 0.8 | 23.9 | 80.0 | 71.9 | 110.2 |
+| stage-3 drivers | 0.3 | 11.9 | 42.3 | 39.0 | 58.7 |
+| nulling resistors | 0.4 | 17.3 | 59.1 | 42.2 | 74.6 |
+| feedback resistors | 18.1 | 58.9 | 49.6 | 15.5 | 80.6 |
+| DDA | 0.0 | 0.3 | 3.5 | 12.0 | 12.5 |
+| the rest (stage-1 common-mode OTA, bias, comparator, sources) | 1.3 | 5.0 | 6.5 | 2.5 | 8.6 |
+| all | 31.6 | 110.2 | 174.4 | 117.5 | 239.4 |
+
+| ff_hot, 281.1 uV | below 1 MHz | 1 MHz to 13.1 MHz | 13.1 to 35.8 MHz | above 35.8 MHz | whole band |
+|---|---|---|---|---|---|
+| stage 1 | 29.3 | 100.4 | 120.2 | 52.5 | 167.8 |
+| stage 2 | 0.6 | 29.5 | 93.0 | 68.8 | 119.4 |
+| stage-3 sinks | 0.9 | 29.5 | 93.6 | 87.5 | 131.4 |
+| stage-3 drivers | 0.3 | 14.8 | 49.2 | 46.9 | 69.5 |
+| nulling resistors | 0.4 | 18.3 | 57.8 | 45.7 | 75.9 |
+| feedback resistors | 18.6 | 63.3 | 60.5 | 21.6 | 92.1 |
+| DDA | 0.0 | 0.3 | 3.5 | 14.0 | 14.4 |
+| the rest | 1.4 | 5.6 | 7.6 | 3.2 | 10.0 |
+| all | 34.8 | 128.1 | 203.4 | 141.8 | 281.1 |
+
+Most of the power lies between the crossover and the -180 deg point, and stage 1 is the largest single share in every band up to it. Below the crossover the output density is flat at 25.8 nV/rtHz from stage 1 and 18.1 nV/rtHz from the network at tt (29.3 and 18.6 at ff_hot).
+
+We wrote the budget from these figures before any change. The row allows 141 uV, or 19 900 uV^2. If the loop fell at a clean single pole through its crossover, the noise bandwidth of the in-band density would be pi/2 times the crossover. Stage 1 and the network alone would then give 144.5 uV at tt (118.3 and 83.1 uV) and 157.4 uV at ff_hot, with every other block noiseless. Their share falls only with a lower crossover or lower densities:
+
+- The crossover sits at 0.50 to 0.53 times the gain-bandwidth over the corners. At ss_hot, where the gain-bandwidth row binds (21.8 MHz against 20 MHz), the lowest crossover that the row allows is about 10.4 MHz. There, stage 1 and the network still give 144 uV, with nothing left for stage 2, stage 3 and the nulling resistors, which give 179 uV at tt today.
+- Stage 1's integrated share goes as kT/Cm1, because its density squared goes as 1/gm1 and the bandwidth as gm1/Cm1. Halving its power needs Cm1 and gm1 both doubled, and doubling the tail current already ran stage 1 out of headroom (attempt 5, 74 dB of DC gain).
+- The network's density goes as the square root of its resistance, and 5 kOhm already draws 30 uA a side from the output stage.
+- With the sinks noiseless, the figure at tt would still be 212.6 uV. Degenerating them as far as the 0.4 V output end allows repeats attempt 4 (238 uV at tt).
+
+So no budget closes within the gain-bandwidth row, the phase margins, the power at tt and stage 1's headroom, and no further attempt was made. The row stands in the pending list with this reason and its best figure, 201.7 uV at ss_cold to 281.1 uV at ff_hot. Meeting it would take a loop whose gain-bandwidth holds within a few percent of 20 MHz over the corners, a first stage with about twice today's current and Cm1, and an output stage whose noise above the crossover is several times lower than that of a class-A stage.
 
 ## Decision noise through the comparator's bandwidth
 
