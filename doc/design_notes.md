@@ -258,6 +258,10 @@ So no budget closes within the gain-bandwidth row, the phase margins, the power 
 
 The first preamplifier's pole sat near 13 MHz and the second stage's near 50 MHz, so the latch took in the driver's wideband output noise: 88 to 119 uV rms referred to the amplifier input (decision testbench, extracted stage 1), against a trim step of 220 to 238 uV. Two crossed 0.34 pF MIM capacitors across the first preamplifier's outputs moved its pole to 0.65 to 1.03 MHz. That cut the estimate to 22 to 28 uV rms, with auto-zero still settled and every 50 uV decision still right at 1 MHz.
 
+## Comparator noise counted once in the decision noise
+
+The decision testbench integrated the noise at the latch input once, in the sample phase, and its comment put the comparator's own share at about 2 uV. The stage-2 clamps release at sample and the latch fires at strobe one cycle later, so the preamplifiers' and input switches' noise, through a pole of 160 to 245 ns, is sampled twice and the two samples are uncorrelated. The per-device split of the same .noise run gives that share as 13.8 uV at tt and 15.7 uV at ff_hot referred to the input, about 38 % of the power at tt, with the first preamplifier the largest part. `benches/decision_share.py` now adds it a second time in power, and the figure rose from 19.8 to 25.9 uV to 22.7 to 31.4 uV over the corners (`signoff sim signoff/adc_driver.toml decision`, stage 1 extracted), within the row's 55 uV.
+
 ## Comparator testbench blind to hysteresis
 
 The comparator testbench put small steps only after large steps of the opposite sign, where the part of the large step that has not yet decayed helps the decision. A comparator that had not recovered still passed. At 2.5 MHz the new same-sign cases (+10 mV then +50 uV, -10 mV then -50 uV) fail at ss_hot while the old ones pass, so the sequence now holds both.
