@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, and again later from the plan 
 The first landing was then read as a whole (C1 to C4), and the changes that mended it were read once more by a
 reviewer who had no part in them (D1 to D6). The signed-off landing was read again as an SoC integrator with a
 12-bit SAR would read it (E1 to E11), and the fixes proposed there were checked by hand before any was built
-(P1 to P5). The drafted repairs of E1 to E5 were read once more before they were built (Q1 to Q5). The rows of
+(P1 to P5). The drafted repairs of E1 to E5 were read once more before they were built (Q1 to Q5), and the
+landing of the noise row was read against its own figures (N1 to N3). The floorplan of the macro was reviewed
+before any of it was drawn (L1 to L5). The rows of
 these reviews that are not here yet stand open for later work. Each fault below was shown with a failing case. The last column
 names the test or run that now covers it.
 
@@ -211,11 +213,11 @@ names the test or run that now covers it.
      - The driver put 362 uV rms at tt and 396 uV rms at ss_hot of noise on the SAR's 2 pF loads (10 Hz to
        100 MHz), 2.5 times the 141 uV of 12-bit quantization noise over +-1 V.
      - high
-     - Partly mended. The gain shelf is gone (E10), the feedback resistors are 5 kOhm with Cf at 0.8 pF, and
-       the noise fell to 233.9 to 312.3 uV rms from 10 Hz to 1 GHz. Five recorded attempts did not reach
-       141 uV, because the stage-2 and stage-3 noise above the loop's crossover dominates (design notes,
-       "Integrated output noise over its row"). Listed in the pending list with its best figure.
-     - outnoise testbench, project row output_noise (at most 141 uV rms) at every corner.
+     - Partly mended. The gain shelf is gone (E10), the feedback resistors are 5 kOhm arrays with Cf at 1.6 pF,
+       and the noise fell to 201.7 to 281.1 uV rms from 10 Hz to 1 GHz. The measured split and the budget (N1,
+       Q1) show that no design within the gain-bandwidth row and stage 1's headroom reaches 141 uV (design notes,
+       "Integrated output noise by band and by block"). Listed in the pending list with its best figure.
+     - outnoise testbench with its split, project row output_noise (at most 141 uV rms) at every corner.
    * - E10
      - ugb_mhz read the first 0 dB crossing of an open-loop gain that stayed 2.5 to 5 dB above unity from 14 to
        45 MHz behind the Cm1 zero at 28 MHz. Read from the slope, ss_hot had 18.5 MHz.
@@ -230,8 +232,8 @@ names the test or run that now covers it.
        238 uV, mostly the driver's wideband noise through the comparator's 10 to 15 MHz bandwidth.
      - high
      - Two crossed 0.34 pF capacitors across the first preamplifier's outputs put its pole at 0.65 to 1.03 MHz.
-       The estimate is now 19.8 to 26.0 uV rms. The narrower band limits the trim clock to 1.4 MHz, and a
-       decision takes 5 cycles.
+       The estimate is now 22.7 to 31.4 uV rms, with the comparator's own share counted twice (N2). The
+       narrower band limits the trim clock to 1.4 MHz, and a decision takes 5 cycles.
      - decision testbench (an estimate from .noise, and says so), project row decision_noise (at most
        55 uV rms) at every corner; the comparator testbench at every corner at 1 MHz and, outside CI, at 1.4 MHz.
    * - P1
@@ -281,3 +283,55 @@ names the test or run that now covers it.
      - medium
      - Cf went from 0.8 to 1.6 pF with the arrays.
      - loop testbench at every corner, function_mismatch row.
+   * - Q1
+     - The noise attempt aimed at places that cannot close the row: with a clean single-pole fall at the 13 MHz
+       crossover, stage 1 and the feedback network alone give about 136 uV at tt.
+     - high
+     - The budget was written by band at tt and ff_hot from the measured split before any change. Through a clean
+       single-pole fall, stage 1 and the network give 144.5 uV at tt and 157.4 uV at ff_hot, and 144 uV at
+       ss_hot at the lowest crossover that the gain-bandwidth row allows. No budget closes, so no attempt was
+       made, and that analysis is the pending reason.
+     - outnoise testbench with its split at every corner; the split at tt and ff_hot in the design notes.
+   * - Q5
+     - Degenerating the stage-3 sinks for a quarter of their noise power needs 0.21 to 0.39 V across the resistor
+       at ss_cold, which the 0.4 V output end does not have.
+     - medium
+     - Not built. The split shows that with the sinks noiseless the figure at tt would still be 212.6 uV, so the
+       repeat of attempt 4 cannot close the row.
+     - outnoise testbench with its split (sinks_uv).
+   * - N1
+     - The pending row and the notes put the miss on stage 2 and stage 3 above the crossover and on stage 1's
+       band below it, while a split by band at tt gives 213 uV from 13 to 70 MHz and stage 1 as the largest
+       share.
+     - high
+     - The outnoise testbench finds the loop's crossover and -180 deg point from Tian's probe in the same deck
+       and splits the integrated noise over four bands and eight groups of devices. At tt, 174 uV of the 239 uV
+       lies between the crossover and the -180 deg point, and stage 1 gives 137 uV. The pending row and the
+       notes state that split and the budget of Q1.
+     - outnoise testbench at every corner (``benches/noise_split.py``, which fails if the devices' shares miss
+       the total or the integral misses ngspice's own); ``tests/run_noise_split.py`` (flat shares and a circuit
+       with known shares and band edges, and eleven missing or garbled inputs).
+   * - N2
+     - The decision testbench counted the comparator's own noise once, while it is sampled at sample and again
+       at strobe, uncorrelated. Its share is 13.8 uV at tt and 15.7 uV at ff_hot.
+     - medium
+     - The comparator's share, from the per-device split of the same .noise run, is added a second time in
+       power. The figure is 22.7 to 31.4 uV, within 55 uV, and the trim yield stays at 100.000 % of 200 000
+       parts at every corner.
+     - decision testbench at every corner (``benches/decision_share.py``); ``tests/run_noise_split.py`` (a
+       circuit whose comparator carries a quarter of the power, and four missing or garbled inputs).
+   * - N3
+     - The stage-3 sinks' comment said that 15 uA leaves through the feedback network.
+     - low
+     - The comment gives 120 uA in each sink, the drivers' 150 uA less about 30 uA through the 5 kOhm network,
+       as the operating point at tt reads.
+     - none beyond reading.
+
+These rows are open, because they belong to the drawing of the signal path and to the macro after it:
+
+- E6, the DAC's bits spread unevenly over its three rows, and E7, the placer and channel router in the stage-1
+  script, wait for stage 1's redraw in the literal style with the rest of the signal path.
+- E8, the drawn block that cannot be placed as a macro, waits for the assembled macro. Until then the datasheet
+  gives the two views that exist and their wiring.
+- L1 to L5, the output return's resistance, the supply straps, the compensation block's pins, stage 2's bias
+  ports and the code lines' buffers, belong to the floorplan of the macro, which is not drawn yet.

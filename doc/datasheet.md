@@ -1,6 +1,6 @@
 # adc_driver datasheet
 
-The adc_driver is a trimmed, fully differential driver for the 12-bit SAR ADC of a 1.8 V microcontroller, built as a SKY130 (sky130A) hard macro. It takes a differential signal at a source common mode of 0.6 V and drives the SAR's 2 pF sampling capacitors at a gain of -1, with its output common mode held at vcm (0.9 V). The amplifier has three stages with reversed nested Miller compensation and a common-mode loop for every stage. A 6-bit current DAC in the first stage trims the input offset, and an on-chip controller finds the code by a binary search on the output sign through an auto-zeroed comparator. The code is held in a register that can be restored from pins.
+The adc_driver is a trimmed, fully differential driver for the 12-bit SAR ADC of a 1.8 V microcontroller, designed on SKY130 (sky130A). It takes a differential signal at a source common mode of 0.6 V and drives the SAR's 2 pF sampling capacitors at a gain of -1, with its output common mode held at vcm (0.9 V). The amplifier has three stages with reversed nested Miller compensation and a common-mode loop for every stage. A 6-bit current DAC in the first stage trims the input offset, and an on-chip controller finds the code by a binary search on the output sign through an auto-zeroed comparator. The code is held in a register that can be restored from pins.
 
 ## Block diagram
 
@@ -21,7 +21,16 @@ The adc_driver is a trimmed, fully differential driver for the 12-bit SAR ADC of
 
 Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steered into the load cascodes. Stage 2 is an NMOS pair on a tail with PMOS loads and a resistive common-mode sense. Stage 3 is a crossed class-A PMOS common-source output with NMOS sinks, held at vcm by a differential-difference amplifier. Cm1 (1.9 pF) runs from each stage-1 output to the driver output that is inverted from it, and Cm2 (2.6 pF) across stage 2, each with a nulling resistor.
 
-## Ports
+## Views and ports
+
+The driver is delivered as two views that are not yet joined in one layout. There is no hard macro until the signal path is drawn and assembled with the controller.
+
+| View | Source | Drawn |
+|---|---|---|
+| adc_driver, analog subcircuit | `ip/adc_driver.spice` with the blocks under `ip/` | stage 1 and its trim DAC (`layout/stage1.py`), the rest as schematics |
+| trim_ctrl, trim controller | `rtl/trim_ctrl.sv` | placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (`flow/run.sh`) |
+
+The analog subcircuit's ports:
 
 | Port | Direction | Description |
 |---|---|---|
@@ -29,13 +38,26 @@ Stage 1 is a pfet_01v8_lvt pair with cascoded NMOS loads and the trim DAC steere
 | voutp, voutn | analog out | driver outputs, 2 pF each, common mode vcm |
 | vcm | analog in | output common-mode reference, 0.9 V, also the trim DAC's reference |
 | ibias | analog in | master bias current, 10 uA into the pin |
+| d5 to d0 | in | trim code, from trim_ctrl's code[5:0] |
+| search | in | the DAC's search cell, from trim_ctrl |
+| cmp_en, az, sample, strobe | in | comparator phases, from trim_ctrl |
+| cmp | out | comparator decision, to trim_ctrl's cmp |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+The controller's ports:
+
+| Port | Direction | Description |
+|---|---|---|
 | clk | in | trim clock, 1 MHz nominal, at most 1.4 MHz |
 | rst_n | in | asynchronous reset, active low, sets the code to 100000 |
 | trim_start | in | a rising edge starts the production trim |
 | load, code_in[5:0] | in | restore a stored code |
-| code[5:0] | out | trim code register |
+| cmp | in | comparator decision, from adc_driver's cmp |
+| code[5:0] | out | trim code register, to adc_driver's d5 to d0 and to the system |
 | busy | out | high while a trim runs |
-| vdd, vss | supply | 1.71 to 1.89 V, one supply for the analog blocks and the logic |
+| search, cmp_en, az, sample, strobe | out | to the adc_driver ports of the same names |
+
+The integrator wires the two by name, as the function testbench does (`benches/function.sp`): code[5] to d5 down to code[0] to d0, and search, cmp_en, az, sample, strobe and cmp to the ports of the same names. Both views run from the same vdd and vss. Each logic input of adc_driver passes a kit buffer (sky130_fd_sc_hd__buf_2) inside the subcircuit, and cmp leaves through one, so the controller's cells see a standard-cell load. clk, rst_n, trim_start, load, code_in, code and busy are the system's pins.
 
 ## Operation
 
@@ -191,4 +213,4 @@ The drawn first stage with its trim DAC, 220 by 392 um (`layout/stage1.py`, plot
 
 The integrated output noise misses the project's row of 141 uV rms at every corner (233.9 to 312.3 uV, "Noise into the SAR" above). It stands in `signoff/pending` with its best figure.
 
-The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.87 mV against 10 mV and 0.78 mV against 1 mV at worst. During a slow supply ramp at ss_cold the outputs can swing about +-1 V differential while vdd passes from about 1.25 to 1.48 V, below the operating range, and they settle before vdd reaches 1.71 V (design notes, "Differential burst during a slow supply ramp"). Chopped operation is not part of this macro.
+The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.87 mV against 10 mV and 0.78 mV against 1 mV at worst. During a slow supply ramp at ss_cold the outputs can swing about +-1 V differential while vdd passes from about 1.25 to 1.48 V, below the operating range, and they settle before vdd reaches 1.71 V (design notes, "Differential burst during a slow supply ramp"). Chopped operation is not part of this design.
