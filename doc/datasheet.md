@@ -109,7 +109,7 @@ Every figure comes from the run `signoff run signoff/adc_driver.toml` on this re
 | THD | 1 Vpp differential at 100 kHz, closed loop, 2 pF | -91.4 | -88.1 | -82.2 | dBc | model |
 | Input offset before trim, sigma | 20 mismatch samples a corner | 848 | 851 | 862 | uV | extracted |
 | Input offset after trim | 20 mismatch samples a corner, largest magnitude | | 112.5 | 129.3 | uV | extracted |
-| Trim decision noise | referred to the input, estimate from .noise | 19.8 | 22.0 | 25.9 | uV rms | extracted |
+| Trim decision noise | referred to the input, estimate from .noise, comparator's share counted twice | 22.7 | 25.9 | 31.4 | uV rms | extracted |
 | Offset drift after a trim at 27 C | -40 to 85 C, box method, 20 samples at tt | 0.04 | 0.24 | 0.58 | uV/C | extracted |
 | Trim span, each side of mid-code | referred to the input | 6.92 | 7.31 | 7.47 | mV | extracted |
 | Trim step (LSB) | referred to the input, span over 31.5 codes | 220 | 232 | 237 | uV | extracted |
@@ -145,13 +145,15 @@ A noiseless driver would leave 155 uV and 73.2 dB (11.86 bits) at tt, and one at
 
 ngspice's transients are noiseless, so the offset rows cannot see the noise that each comparator decision takes in. The decision testbench estimates it from .noise instead. It holds the comparator in its sample phase on the closed-loop driver at mid-code, integrates the noise at the latch input from 10 kHz to 1 GHz, and refers it to the amplifier input through the measured gain from there to the latch (the comparator's gain times the driver's noise gain of 2). Noise slower than a trim acts as offset, so the band starts at 10 kHz. The first preamplifier's band limit near 1 MHz keeps out most of the driver's wideband noise.
 
-| Corner | Decision noise | Trim step | Pre-trim sigma | Trim yield at 250 uV |
-|---|---|---|---|---|
-| tt | 22.0 uV | 232.2 uV | 851 uV | 100.000 % |
-| ss_cold | 22.8 uV | 219.8 uV | 862 uV | 100.000 % |
-| ss_hot | 25.4 uV | 234.2 uV | 857 uV | 100.000 % |
-| ff_cold | 19.8 uV | 227.8 uV | 848 uV | 100.000 % |
-| ff_hot | 25.9 uV | 237.0 uV | 849 uV | 100.000 % |
+The comparator's own noise, mostly its first preamplifier and its input switches, is sampled twice: when the stage-2 clamps release at sample and again when the latch fires at strobe, one cycle later. Through the preamplifier's pole of 160 to 245 ns the two samples are uncorrelated, so this share counts twice in power. The testbench takes it from the per-device split of the same .noise run and adds it once more. The table gives the single sample, the comparator's share and the decision noise with both, from `signoff sim signoff/adc_driver.toml decision` at each corner with stage 1 extracted.
+
+| Corner | Single sample | Comparator's share | Decision noise | Trim step | Pre-trim sigma | Trim yield at 250 uV |
+|---|---|---|---|---|---|---|
+| tt | 22.0 uV | 13.8 uV | 25.9 uV | 232.2 uV | 851 uV | 100.000 % |
+| ss_cold | 22.8 uV | 18.0 uV | 29.1 uV | 219.8 uV | 862 uV | 100.000 % |
+| ss_hot | 25.4 uV | 18.4 uV | 31.4 uV | 234.2 uV | 857 uV | 100.000 % |
+| ff_cold | 19.8 uV | 11.2 uV | 22.7 uV | 227.8 uV | 848 uV | 100.000 % |
+| ff_hot | 25.9 uV | 15.7 uV | 30.3 uV | 237.0 uV | 849 uV | 100.000 % |
 
 The yield is computed by `benches/datasheet/trim_yield.py`. It runs the controller's six-step search on 200 000 parts drawn with a fixed seed, each with a Gaussian pre-trim offset of the corner's sigma over its 20 mismatch samples, and adds Gaussian noise of the corner's decision noise to each of the six decisions. A part passes when the offset left after its final code is at most 250 uV. "100.000 %" means that none of the 200 000 failed. The script leaves out the DAC's step errors and the comparator's residual offset, which the offset row over mismatch covers. At the row's own limit of 55 uV the yield would be 99.91 % at ss_cold, and at the 110 uV that the comparator took in before its band limit, 96.1 %.
 
