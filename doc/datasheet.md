@@ -139,7 +139,22 @@ The SAR samples the driver's noise over the whole band that the loop and the 2 p
 | ff_cold | 224.0 uV | 56.7 uV | 270.7 uV | 68.3 dB | 11.06 |
 | ff_hot | 281.1 uV | 70.3 uV | 322.2 uV | 66.8 dB | 10.81 |
 
-A noiseless driver would leave 155 uV and 73.2 dB (11.86 bits) at tt, and one at the project's row of 141 uV would leave 70.6 dB (11.43 bits). The driver misses that row by a factor of 1.4 to 2.0, so it limits a 12-bit SAR to about 10.8 to 11.2 effective bits. The figures are 10 to 14 % below those of the previous revision, which had Cf at 0.8 pF and the previous DDA. The fall was not split between the two changes. The density is flat near 30 nV/rtHz from 100 kHz to 20 MHz at tt, of which the 5 kOhm resistors give 18 nV/rtHz, and it falls only above the output pole pair near 70 MHz (plot below). Most of the power above the loop's crossover comes from stage 2 and stage 3, which the class-A output stage cannot shed. The row stands in `signoff/pending` with its best figure, and the design notes record the attempts.
+A noiseless driver would leave 155 uV and 73.2 dB (11.86 bits) at tt, and one at the project's row of 141 uV would leave 70.6 dB (11.43 bits). The driver misses that row by a factor of 1.4 to 2.0, so it limits a 12-bit SAR to about 10.8 to 11.2 effective bits.
+
+The testbench also splits its figure by band, at the loop's crossover and at the frequency where the loop's phase reaches -180 deg, and by block. At tt the output density is flat near 30 nV/rtHz from 100 kHz to the 13.4 MHz crossover, of which stage 1 gives 25.8 nV/rtHz and the 5 kOhm resistors 18.1 nV/rtHz, and it falls only well above the crossover (plot below).
+
+| tt, uV rms | below 1 MHz | to the crossover, 13.4 MHz | to -180 deg, 44.9 MHz | above | whole band |
+|---|---|---|---|---|---|
+| stage 1 | 25.8 | 84.0 | 97.1 | 40.3 | 137.0 |
+| stage 2 | 0.5 | 24.0 | 82.4 | 57.7 | 103.4 |
+| stage-3 sinks | 0.8 | 23.9 | 80.0 | 71.9 | 110.2 |
+| stage-3 drivers | 0.3 | 11.9 | 42.3 | 39.0 | 58.7 |
+| nulling resistors | 0.4 | 17.3 | 59.1 | 42.2 | 74.6 |
+| feedback resistors | 18.1 | 58.9 | 49.6 | 15.5 | 80.6 |
+| DDA and the rest | 1.3 | 5.0 | 7.4 | 12.2 | 15.2 |
+| all | 31.6 | 110.2 | 174.4 | 117.5 | 239.4 |
+
+Stage 1 and the feedback network alone, through a clean single-pole fall at the lowest crossover that the gain-bandwidth row allows, would give about 144 uV at ss_hot, so the row cannot be met without a much larger first stage and an output stage with far less noise above the crossover. The row stands in `signoff/pending` with its best figure, and the design notes give the split at ff_hot and the budget.
 
 ## Trim decisions under noise
 
