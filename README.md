@@ -42,19 +42,23 @@ The datasheet is `doc/datasheet.md`.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| vinp, vinn | in | driver inputs, source common mode 0.6 V |
-| voutp, voutn | out | driver outputs, 2 pF each, common mode 0.9 V |
-| vcm | in | output common-mode reference, 0.9 V, also the trim span reference |
-| ibias | in | master bias current, 10 uA into the pin |
-| clk | in | trim clock, 1 MHz (at most 1.4 MHz) |
-| rst_n | in | asynchronous reset, active low, sets the code to 100000 |
-| trim_start | in | a rising edge starts the production trim (synchronised, high and low for at least 2 cycles each) |
-| load, code_in[5:0] | in | restore a stored code |
-| code[5:0] | out | code register, drives the DAC |
-| busy | out | high while the trim runs |
-| vdd, vss | supply | 1.71 to 1.89 V, one supply for analog and logic |
+The driver is two views that are not yet one layout: the analog subcircuit `adc_driver` (`ip/adc_driver.spice`) and the routed controller `trim_ctrl`. There is no hard macro until the signal path is drawn and assembled with the controller. The integrator joins them by name, as `benches/function.sp` does: code[5:0] to d5 to d0, and search, cmp_en, az, sample, strobe and cmp to the ports of the same names. The datasheet lists both views' ports ("Views and ports").
+
+| Port | View | Direction | Description |
+|---|---|---|---|
+| vinp, vinn | adc_driver | in | driver inputs, source common mode 0.6 V |
+| voutp, voutn | adc_driver | out | driver outputs, 2 pF each, common mode 0.9 V |
+| vcm | adc_driver | in | output common-mode reference, 0.9 V, also the trim span reference |
+| ibias | adc_driver | in | master bias current, 10 uA into the pin |
+| d5 to d0, search, cmp_en, az, sample, strobe | adc_driver | in | code and comparator phases, from trim_ctrl |
+| cmp | adc_driver | out | comparator decision, to trim_ctrl |
+| clk | trim_ctrl | in | trim clock, 1 MHz (at most 1.4 MHz) |
+| rst_n | trim_ctrl | in | asynchronous reset, active low, sets the code to 100000 |
+| trim_start | trim_ctrl | in | a rising edge starts the production trim (synchronised, high and low for at least 2 cycles each) |
+| load, code_in[5:0] | trim_ctrl | in | restore a stored code |
+| code[5:0] | trim_ctrl | out | code register, to d5 to d0 |
+| busy | trim_ctrl | out | high while the trim runs |
+| vdd, vss | both | supply | 1.71 to 1.89 V, one supply for analog and logic |
 
 The code register is volatile, so a stored code must be restored after every power-up. Hold load high for at least 3 cycles of a running clk, with code_in stable for the whole time that load is high. The register follows code_in from the third clk edge after load rises. Load and trim_start are ignored while busy is high. A production trim holds both driver inputs at the source common mode for its 30 clk cycles. After power-up the trim DAC's reference needs up to 10.5 us from the start of a 2 us supply ramp to come within 1 % (dac_startup row), so trim_start must not rise before 12 us. The function testbench raises it at 14.3 us.
 
