@@ -4,8 +4,9 @@
 // the inner one (Cm2) across stage 2, so the poles and the Miller zeros come
 // from the same node equations as in the circuit, with each stage's own
 // feedback capacitance and delay. Stage 1 saturates at its tail
-// current (slew), the input carries a seeded white noise source and the trim
-// DAC's offset, and the output passes a static polynomial and the swing limits.
+// current (slew), stage 3's current follows a fitted curve of its input, the
+// input carries a seeded white noise source and the trim DAC's offset, and the
+// output stops at the swing limits.
 // Every value comes from the parameter file that the model testbench fits from
 // block simulations. The state advances by the trapezoidal rule each step_ns.
 
@@ -42,7 +43,8 @@ module amp_model #(
     real noise_density;                 // input noise, V/rtHz
     real trim_unit;                     // half the input-referred code step, V, also the search cell's step
     real out_cm, out_max, out_min;      // output common mode and differential limits, V
-    real k2, k3, k4, k5;                // output polynomial
+    real h2, h3, h4, h5, h6, h7;        // stage-3 curve, i3 = gm3 (vb + h2 vb^2 + ... + h7 vb^7)
+    real b_low, b_high;                 // stage-3 input range over which the curve was fitted, V
 
     // Parameter file
 
@@ -193,21 +195,34 @@ module amp_model #(
         return sigma * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // Output polynomial and swing
+    // Stage-3 curve
+    // The linear part of the stage-3 current is in the matrices. The rest
+    // enters the output row as a current taken from the state at the start of
+    // the step. That lag of one step (0.5 ns in the tone run) is far shorter
+    // than the time constant of any pole that matters. Outside the fitted
+    // range the curve holds its end value.
 
-    function automatic real output_curve(input real linear);
-        real shaped;
-        shaped = linear + k2 * linear ** 2 + k3 * linear ** 3 + k4 * linear ** 4 + k5 * linear ** 5;
-        if (shaped > out_max) return out_max;
-        if (shaped < out_min) return out_min;
-        return shaped;
+    function automatic real stage3_bend(input real vb);
+        real u;
+        u = vb;
+        if (u > b_high) u = b_high;
+        if (u < b_low) u = b_low;
+        return gm3 * u * u * (h2 + u * (h3 + u * (h4 + u * (h5 + u * (h6 + u * h7)))));
+    endfunction
+
+    // Output swing
+
+    function automatic real swing(input real linear);
+        if (linear > out_max) return out_max;
+        if (linear < out_min) return out_min;
+        return linear;
     endfunction
 
     // Time step
 
     real x [STATES];
     real next [STATES];
-    real drive, drive_last, inject, inject_last, differential, shaped;
+    real drive, drive_last, inject, inject_last, bend, differential, shaped;
     real input_now, input_last;
     real conductance_now, step_now;
 
@@ -232,9 +247,13 @@ module amp_model #(
         out_cm = given("out_cm");
         out_max = given("out_max");
         out_min = given("out_min");
-        k2 = given("k2");     k3 = given("k3");     k4 = given("k4");     k5 = given("k5");
+        h2 = given("h2");     h3 = given("h3");     h4 = given("h4");
+        h5 = given("h5");     h6 = given("h6");     h7 = given("h7");
+        b_low = given("b_low");
+        b_high = given("b_high");
         if (ca <= 0.0 || cb <= 0.0 || co <= 0.0 || cm1 <= 0.0 || cm2 <= 0.0 ||
-            rz1 <= 0.0 || rz2 <= 0.0 || i1max <= 0.0 || noise_density < 0.0 || out_max <= out_min)
+            rz1 <= 0.0 || rz2 <= 0.0 || i1max <= 0.0 || noise_density < 0.0 || out_max <= out_min ||
+            b_low >= 0.0 || b_high <= 0.0)
             $fatal(1, "amp_model: %s holds a value that no circuit has", path);
 
         for (int i = 0; i < STATES; i++) x[i] = 0.0;
@@ -262,9 +281,10 @@ module amp_model #(
         if (noise_on) differential = differential + input_noise();
         drive = saturate(gm1 * differential, i1max);
         inject = load_g * load_v;
+        bend = stage3_bend(x[VB]);
 
         for (int i = 0; i < STATES; i++) begin
-            next[i] = n[i] * (drive + drive_last) / 2.0 + l[i] * (inject + inject_last) / 2.0
+            next[i] = n[i] * (drive + drive_last) / 2.0 + l[i] * ((inject + inject_last) / 2.0 + bend)
                       + p[i] * (input_now - input_last);
             for (int j = 0; j < STATES; j++) next[i] = next[i] + m[i][j] * x[j];
         end
@@ -273,7 +293,7 @@ module amp_model #(
         inject_last = inject;
         input_last = input_now;
 
-        shaped = output_curve(x[VO]);
+        shaped = swing(x[VO]);
         voutp = out_cm + shaped / 2.0;
         voutn = out_cm - shaped / 2.0;
     end

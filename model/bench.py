@@ -21,8 +21,10 @@ NETWORK = {"rin": "xrinp_1_1", "rf": "xrfp_1_1"}
 
 NOISE_POINT = 100e3
 SWEEP = (5e6, 500e6, 31)            # model's open-loop sweep: first, last, points
-POLYNOMIAL_LIMIT = 1.0
 SOURCE_RESISTANCE = 50.0
+TONE = 100e3
+TONE_AMPLITUDE = 0.5                # differential peak of the stretch row's tone, V
+CURVE_AGREEMENT = 0.05              # largest relative gap between stage 3's dc slope and its ac gm3
 
 
 def fail(message):
@@ -135,14 +137,16 @@ def vvp(work, arguments):
     return result.stdout
 
 
-def main(parameters_only):
+def environment():
+    """Header, netlist and work folder that signoff gives a command bench."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
     except KeyError as error:
         fail(f"{error.args[0]} is not set")
 
+
+def fit_model(header, netlist, work):
+    """Run the block simulations in work and write the model's parameter file there."""
     amp_text = (ROOT / "ip/amp.spice").read_text()
     netlist_text = Path(netlist).read_text()
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "DIR": work}
@@ -164,10 +168,18 @@ def main(parameters_only):
                      f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')}\n")
         for name, value in parameters.items():
             handle.write(f"{name} {value:.9e}\n")
+    return parameters, transistor_ugb
+
+
+def main(parameters_only):
+    header, netlist, work = environment()
+    parameters, transistor_ugb = fit_model(header, netlist, work)
     if parameters_only:
         return
 
-    model_ugb, thd = model_figures(work)
+    build_model(work)
+    model_ugb = model_bandwidth(work)
+    thd = model_thd(work, TONE_AMPLITUDE)
     print(f"ugb_transistor_mhz = {transistor_ugb / 1e6:.3f}")
     print(f"ugb_model_mhz = {model_ugb / 1e6:.3f}")
     print(f"ugb_error_pct = {fit.ugb_error_pct(model_ugb, transistor_ugb):.3f}")
@@ -183,7 +195,7 @@ def fit_parameters(work, probes):
     nodes = fit.read_columns(work / "nodes.dat", ["frequency"] + [f"{part}({name})" for name in pairs
                              for part in ("real", "imag")])
     noise = fit.read_columns(work / "noise.dat", ["frequency", "inoise_spectrum"])
-    transfer = fit.read_columns(work / "transfer.dat", ["v-sweep", "output", "stage_a"])
+    transfer = fit.read_columns(work / "transfer.dat", ["v-sweep", "output", "stage_b", "summing"])
     limit_low = fit.read_columns(work / "limit_low.dat", ["v-sweep", "output"], minimum_rows=2)
     limit_high = fit.read_columns(work / "limit_high.dat", ["v-sweep", "output"], minimum_rows=2)
     step = fit.read_columns(work / "step.dat", ["time", "output"])
@@ -215,21 +227,26 @@ def fit_parameters(work, probes):
     parameters["out_cm"] = operating["out_cm"]
     parameters["out_max"], parameters["out_min"] = fit.output_limits(
         limit_low["v-sweep"], limit_low["output"], limit_high["v-sweep"], limit_high["output"])
-    parameters.update(fit.output_polynomial(transfer["output"], transfer["stage_a"], POLYNOMIAL_LIMIT))
     parameters["rin"] = part["rin"]
     parameters["rf"] = part["rf"]
+    parameters.update(fit.stage3_curve(transfer["stage_b"], transfer["output"], transfer["summing"],
+                                       parameters["go"], 1.0 / part["rf"], parameters["gm3"]))
+    if abs(parameters["gm3_dc"] / parameters["gm3"] - 1.0) > CURVE_AGREEMENT:
+        fail(f"stage 3's dc slope {parameters['gm3_dc']:.4g} S is far from its ac gm3 {parameters['gm3']:.4g} S")
     parameters["rsource"] = SOURCE_RESISTANCE
     return parameters, transistor_ugb
 
 
-def model_figures(work):
-    """Unity-gain bandwidth and THD of the model, each from a run of the model."""
+def build_model(work):
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-o", str(work / "model.vvp"),
                             str(ROOT / "model/amp_model.sv"), str(ROOT / "model/model_tb.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:
         fail(f"iverilog failed: {build.stderr[-400:]}")
 
+
+def model_bandwidth(work):
+    """Unity-gain bandwidth of the model, from its open-loop sweep."""
     common = [f"+model_parameters={work / 'model_parameters.txt'}"]
     sweep = vvp(work, common + ["+mode=openloop", f"+first_hz={SWEEP[0]:.6e}",
                                 f"+last_hz={SWEEP[1]:.6e}", f"+points={SWEEP[2]}"])
@@ -241,11 +258,16 @@ def model_figures(work):
             model_magnitude.append(float(fields[2]))
     if len(model_frequency) != SWEEP[2]:
         fail(f"the model sweep gave {len(model_frequency)} of {SWEEP[2]} points")
-    model_ugb = fit.crossing(model_frequency, model_magnitude)
+    return fit.crossing(model_frequency, model_magnitude)
 
-    vvp(work, common + ["+mode=thd", "+noise_seed=11", f"+record={work / 'tone.dat'}"])
-    tone = fit.read_plain(work / "tone.dat", 2)
-    return model_ugb, fit.thd_dbc(tone[:, 0] * 1e-9, tone[:, 1], 100e3)
+
+def model_thd(work, amplitude):
+    """THD of the model's closed-loop tone at a differential peak amplitude, noise off."""
+    record = work / f"tone_{amplitude:g}.dat"
+    vvp(work, [f"+model_parameters={work / 'model_parameters.txt'}", "+mode=thd",
+               f"+amplitude={amplitude:.6e}", f"+record={record}"])
+    tone = fit.read_plain(record, 2)
+    return fit.thd_dbc(tone[:, 0] * 1e-9, tone[:, 1], TONE)
 
 
 if __name__ == "__main__":

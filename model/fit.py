@@ -194,24 +194,60 @@ def part_values(frequency, current):
     return admittance.imag / omega, (1.0 / admittance).real
 
 
-# Output curve
+# Stage-3 curve
 
-def output_polynomial(output, stage_a, limit):
-    """Normalised polynomial of the output against the linear drive.
+CURVE_DEGREE = 7
 
-    The dc sweep gives the output against stage 1's output. A fifth-order fit
-    within +-limit is rescaled so that its linear term is 1, giving
-    y = x + k2 x^2 + k3 x^3 + k4 x^4 + k5 x^5 with x the linear output.
+
+def stage3_curve(stage_b, output, summing, go, load, gm3, degree=CURVE_DEGREE):
+    """Stage 3's current against its input, from the closed loop's dc sweep.
+
+    At dc the stage-3 current balances the output node, i3 = (go + load) vo
+    + load vs, where vs is the amplifier's differential input, which the far
+    end of each feedback resistor sits at with the opposite sign. A polynomial
+    of i3 in vb is taken about the point where i3 is zero and scaled by its
+    own slope, giving i3 = gm3 (u + h2 u^2 + ... + h7 u^7) with u the stage-3
+    input from that point. b_low and b_high bound u to the swept range.
     """
-    inside = np.abs(output) <= limit
-    if inside.sum() < 9:
-        raise FitError(f"only {inside.sum()} points of the transfer lie within {limit} V")
-    drive = stage_a[inside]
-    coefficients = np.polyfit(drive, output[inside], 5)[::-1]
-    slope = coefficients[1]
-    if slope == 0:
-        raise FitError("the transfer has no linear term")
-    return {f"k{power}": float(coefficients[power] / slope ** power) for power in range(2, 6)}
+    stage_b, output, summing = (np.asarray(column, dtype=float) for column in (stage_b, output, summing))
+    if not (len(stage_b) == len(output) == len(summing)) or len(stage_b) < degree + 4:
+        raise FitError(f"the stage-3 curve needs at least {degree + 4} points, got {len(stage_b)}")
+    if not all(np.all(np.isfinite(column)) for column in (stage_b, output, summing)):
+        raise FitError("the stage-3 curve holds a value that is not a number")
+    if go <= 0 or load < 0 or gm3 == 0:
+        raise FitError("the output node's conductances do not allow a stage-3 curve")
+    current = (go + load) * output + load * summing
+
+    scale = float(np.max(np.abs(stage_b)))
+    if scale == 0:
+        raise FitError("the stage-3 input does not move over the sweep")
+    curve = np.polynomial.Polynomial.fit(stage_b / scale, current, degree).convert()
+
+    # the point of zero current, by Newton steps from the middle of the sweep
+    zero = 0.0
+    for _ in range(50):
+        slope = curve.deriv()(zero)
+        if slope == 0:
+            break
+        zero -= curve(zero) / slope
+    if not abs(zero) < 1.0 or abs(curve(zero)) > 1e-9 * float(np.max(np.abs(current))):
+        raise FitError("the stage-3 current has no zero inside the sweep")
+
+    shifted = curve(np.polynomial.Polynomial([zero, 1.0])).coef
+    shifted = np.concatenate([shifted, np.zeros(degree + 1 - len(shifted))])
+    slope = shifted[1]
+    if slope == 0 or slope * gm3 < 0:
+        raise FitError("the stage-3 curve has no slope of the transconductance's sign at its zero")
+    values = {f"h{power}": float(shifted[power] / slope / scale ** (power - 1)) for power in range(2, degree + 1)}
+    values["b_low"] = float(stage_b.min() - zero * scale)
+    values["b_high"] = float(stage_b.max() - zero * scale)
+    values["gm3_dc"] = float(slope / scale)
+
+    # a curve that turns back inside the sweep would make the output two-valued
+    inside = np.linspace(stage_b.min(), stage_b.max(), 401) / scale
+    if np.any(curve.deriv()(inside) * slope <= 0):
+        raise FitError("the stage-3 curve is not monotonic over the sweep")
+    return values
 
 
 def output_limits(low_input, low_output, high_input, high_output):

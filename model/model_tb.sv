@@ -61,7 +61,8 @@ module model_tb;
     // Closed loop at gain -1
     // Rin (with the source resistance) and Rf set the summing nodes, and each
     // output sees Rf to the summing node of the other input. Cf is left out,
-    // since it only shapes the loop far above the tone.
+    // since it only shapes the loop far above the tone. The noise stays off:
+    // over a few periods its bins would hide harmonics near -100 dBc.
 
     task automatic closed_loop_tone(input real frequency, input real amplitude, input string path);
         integer fd;
@@ -75,7 +76,6 @@ module model_tb;
         record_steps = $rtoi(4.0e9 / frequency / step_ns + 0.5);
         every = 20;                             // one sample each 10 ns
         load_g = 1.0 / rf;
-        noise_on = 1'b1;
         t = 0.0;
 
         for (int k = 0; k < settle_steps + record_steps; k++) begin
@@ -95,7 +95,7 @@ module model_tb;
 
     initial begin
         string mode, path, record;
-        real   first, last, frequency, magnitude, phase;
+        real   first, last, frequency, magnitude, phase, amplitude;
         int    points;
 
         if (!$value$plusargs("model_parameters=%s", path)) $fatal(1, "model_tb: no +model_parameters");
@@ -115,8 +115,10 @@ module model_tb;
                 $display("gain %.6e %.9e %.4f", frequency, magnitude, phase);
             end
         end else if (mode == "thd") begin
-            if (!$value$plusargs("record=%s", record)) $fatal(1, "model_tb: thd needs +record");
-            closed_loop_tone(100e3, 0.5, record);
+            if (!$value$plusargs("record=%s", record) || !$value$plusargs("amplitude=%f", amplitude) ||
+                amplitude <= 0.0)
+                $fatal(1, "model_tb: thd needs +record and a positive +amplitude (differential peak, V)");
+            closed_loop_tone(100e3, amplitude, record);
             $display("record %s", record);
         end else begin
             $fatal(1, "model_tb: unknown mode %s", mode);

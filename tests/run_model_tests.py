@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import thd  # noqa: E402
 
 # A network close to the amplifier's at tt, per side
 NETWORK = {
@@ -25,8 +26,8 @@ NETWORK = {
     "cm1": 2.47e-12, "rz1": 2338.0, "cm2": 2.61e-12, "rz2": 1206.0,
 }
 MODEL_FILE = dict(NETWORK, i1max=1.8e-4, noise_density=13e-9, trim_unit=-1.16e-4, out_cm=0.9,
-                  out_max=1.72, out_min=-1.72, k2=0.0, k3=-0.011, k4=0.0, k5=-0.014,
-                  rin=1.0e4, rf=1.0e4, rsource=50.0)
+                  out_max=1.72, out_min=-1.72, h2=0.0, h3=0.0, h4=0.0, h5=0.0, h6=0.0, h7=0.0,
+                  b_low=-0.3, b_high=0.3, rin=1.0e4, rf=1.0e4, rsource=50.0)
 
 
 def stage_admittance(values, frequency):
@@ -39,6 +40,32 @@ def stage_admittance(values, frequency):
         [-s * cao, -values["gm3"] * (1 - s * values["tau3"]) - s * cbo, values["go"] + s * (values["co"] + cbo + cao)],
     ])
     return y, np.array([values["gm1"] + s * values["cin1"], 0, 0])
+
+
+def closed_loop(values, frequency):
+    """The model's gain -1 loop at one frequency: the node voltages per volt of source, and the
+    output per ampere pushed into the output node."""
+    s = 2j * math.pi * frequency
+    load = 1.0 / values["rf"]
+    series = values["rin"] + values["rsource"]
+    source_share = values["rf"] / (series + values["rf"])
+    output_share = series / (series + values["rf"])
+    outer = 1.0 / (values["rz1"] + 1.0 / (s * values["cm1"]))
+    inner = 1.0 / (values["rz2"] + 1.0 / (s * values["cm2"]))
+    cab, cbo, cao = values["cab"], values["cbo"], values["cao"]
+    matrix = np.array([
+        [values["ga"] + s * (values["ca"] + cab + cao) + outer + inner, -s * cab - inner, -s * cao - outer],
+        [-values["gm2"] * (1 - s * values["tau2"]) - s * cab - inner,
+         values["gb"] + s * (values["cb"] + cab + cbo) + inner, -s * cbo],
+        [-s * cao - outer, -values["gm3"] * (1 - s * values["tau3"]) - s * cbo,
+         values["go"] + load + s * (values["co"] + 2e-12 + cbo + cao) + outer],
+    ], dtype=complex)
+    # The summing node is source_share * source + output_share * vo. Stage 1 sees minus
+    # that, and the output's resistor pushes load times that into the output.
+    feed = -np.array([values["gm1"] + s * values["cin1"], 0, 0]) + np.array([0, 0, load])
+    closed = matrix.copy()
+    closed[:, 2] -= feed * output_share
+    return np.linalg.solve(closed, feed * source_share), np.linalg.solve(closed, np.array([0, 0, 1.0]))[2]
 
 
 def write_parameters(path, values):
@@ -133,14 +160,46 @@ class StageNetwork(unittest.TestCase):
 
 
 class Curves(unittest.TestCase):
-    def test_polynomial(self):
-        # output = x - 0.02 x^3 + 0.005 x^2 with x = -650 va
-        stage_a = np.linspace(-1.4e-3, 1.4e-3, 13)
-        linear = -650.0 * stage_a
-        output = linear + 0.005 * linear ** 2 - 0.02 * linear ** 3
-        found = fit.output_polynomial(output, stage_a, 1.0)
-        self.assertAlmostEqual(found["k2"], 0.005, delta=1e-5)
-        self.assertAlmostEqual(found["k3"], -0.02, delta=1e-5)
+    # i3 = gm3 (u + h2 u^2 + h3 u^3 + h5 u^5 + h7 u^7), u = vb - 2 mV, as a closed-loop dc sweep gives it
+    CURVE = {"h2": 0.04, "h3": -0.6, "h4": 0.0, "h5": -20.0, "h6": 0.0, "h7": -2400.0}
+    GO, LOAD, GM3, ZERO = 2.6e-5, 2.0e-4, 1.59e-3, 2e-3
+
+    def sweep(self, curve=None):
+        curve = curve or self.CURVE
+        stage_b = np.linspace(-0.17, 0.17, 13) + self.ZERO
+        u = stage_b - self.ZERO
+        current = self.GM3 * (u + sum(curve[f"h{power}"] * u ** power for power in range(2, 8)))
+        summing = 1.1e-4 - 2e-5 * u
+        output = (current - self.LOAD * summing) / (self.GO + self.LOAD)
+        return stage_b, output, summing
+
+    def test_stage3_curve(self):
+        found = fit.stage3_curve(*self.sweep(), self.GO, self.LOAD, self.GM3)
+        self.assertAlmostEqual(found["gm3_dc"] / self.GM3, 1.0, delta=1e-6)
+        self.assertAlmostEqual(found["h2"], 0.04, delta=1e-5)
+        self.assertAlmostEqual(found["h3"], -0.6, delta=1e-4)
+        self.assertAlmostEqual(found["h5"], -20.0, delta=0.01)
+        self.assertAlmostEqual(found["h7"], -2400.0, delta=1.0)
+        self.assertAlmostEqual(found["b_low"], -0.17, delta=1e-9)
+        self.assertAlmostEqual(found["b_high"], 0.17, delta=1e-9)
+
+    def test_stage3_curve_sign(self):
+        found = fit.stage3_curve(*self.sweep(dict(self.CURVE, h2=-0.04)), self.GO, self.LOAD, self.GM3)
+        self.assertAlmostEqual(found["h2"], -0.04, delta=1e-5)
+        with self.assertRaises(fit.FitError):
+            fit.stage3_curve(*self.sweep(), self.GO, self.LOAD, -self.GM3)
+
+    def test_stage3_curve_turns_back(self):
+        with self.assertRaises(fit.FitError):
+            fit.stage3_curve(*self.sweep(dict(self.CURVE, h3=-60.0)), self.GO, self.LOAD, self.GM3)
+
+    def test_stage3_curve_bad_sweep(self):
+        stage_b, output, summing = self.sweep()
+        with self.assertRaises(fit.FitError):
+            fit.stage3_curve(stage_b[:8], output[:8], summing[:8], self.GO, self.LOAD, self.GM3)
+        output[4] = float("nan")
+        with self.assertRaises(fit.FitError):
+            fit.stage3_curve(stage_b, output, summing, self.GO, self.LOAD, self.GM3)
 
     def test_limits_both_orders(self):
         high, low = fit.output_limits(np.array([-2.0, -1.8]), np.array([1.715, 1.72]),
@@ -226,13 +285,39 @@ class Model(unittest.TestCase):
             expected = abs(fit.model_response(MODEL_FILE, [frequency], load, 2e-12)[0])
             self.assertAlmostEqual(magnitude / expected, 1.0, delta=0.01, msg=f"{frequency:.3g} Hz")
 
-    def test_tone(self):
+    def tone(self, values, amplitude):
         record = self.work / "tone.dat"
-        result = self.run_model(MODEL_FILE, "+mode=thd", f"+record={record}")
+        record.unlink(missing_ok=True)
+        result = self.run_model(values, "+mode=thd", f"+amplitude={amplitude}", f"+record={record}")
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        table = fit.read_plain(record, 2)
-        self.assertAlmostEqual(np.ptp(table[:, 1]) / 2, 0.5, delta=0.005)
-        self.assertLess(fit.thd_dbc(table[:, 0] * 1e-9, table[:, 1], 100e3), -60.0)
+        return fit.read_plain(record, 2)
+
+    def test_linear_tone(self):
+        table = self.tone(MODEL_FILE, 1.0)
+        self.assertAlmostEqual(np.ptp(table[:, 1]) / 2, 1.0, delta=0.01)
+        self.assertLess(fit.thd_dbc(table[:, 0] * 1e-9, table[:, 1], 100e3), -140.0)
+
+    def test_curve_in_loop(self):
+        # A cubic stage-3 curve inside the loop. The third harmonic that the loop lets
+        # through is Z(3f) gm3 h3 Vb^3 / 4, with Vb the phasor of vb and Z the output's
+        # closed-loop impedance. The curve's own fundamental, 3/4 h3 |Vb|^2 of gm3,
+        # makes vb that much larger for the same output.
+        values = dict(MODEL_FILE, h3=-1.0)
+        table = self.tone(values, 1.0)
+        spectrum = np.fft.rfft(table[:, 1]) / (len(table) / 2)
+        periods = 4
+        found = spectrum[3 * periods] / spectrum[periods] ** 3
+        nodes, _ = closed_loop(values, 100e3)
+        _, impedance = closed_loop(values, 300e3)
+        compression = 1 + 0.75 * values["h3"] * abs(nodes[1]) ** 2
+        expected = impedance * values["gm3"] * values["h3"] * (nodes[1] / nodes[2] / compression) ** 3 / 4
+        self.assertLess(abs(found / expected - 1), 0.01, f"{found} against {expected}")
+        self.assertAlmostEqual(fit.thd_dbc(table[:, 0] * 1e-9, table[:, 1], 100e3),
+                               20 * math.log10(abs(expected * spectrum[periods] ** 2)), delta=0.1)
+
+    def test_tone_amplitude_missing(self):
+        result = self.run_model(MODEL_FILE, "+mode=thd", f"+record={self.work / 'tone.dat'}")
+        self.assertNotEqual(result.returncode, 0)
 
     def test_missing_parameter(self):
         values = dict(MODEL_FILE)
@@ -249,6 +334,66 @@ class Model(unittest.TestCase):
                                  "+mode=openloop", "+first_hz=1e7", "+last_hz=1e8", "+points=3"],
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
+
+
+class ThdBench(unittest.TestCase):
+    def write_record(self, path, hd3=-90.0, floor_hd3=-200.0, step=10e-9, periods=2, extra=1):
+        time = 10e-6 + np.arange(int(round(periods / 100e3 / step)) + extra) * step
+        angle = 2 * math.pi * 100e3 * time
+        output = np.sin(angle) + 10 ** (hd3 / 20) * np.sin(3 * angle + 0.4)
+        floor = np.sin(angle + 0.01) + 10 ** (floor_hd3 / 20) * np.sin(3 * angle)
+        with open(path, "w") as handle:
+            handle.write(" time output floor\n")
+            for row in zip(time, output, floor):
+                handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+    def test_record(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "record.dat"
+            self.write_record(path, hd3=-89.0, floor_hd3=-150.0)
+            driver, floor = thd.record_thd(path)
+        self.assertAlmostEqual(driver, -89.0, delta=0.05)
+        self.assertAlmostEqual(floor, -150.0, delta=0.5)
+
+    def test_record_partial(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "record.dat"
+            self.write_record(path, extra=-37)
+            with self.assertRaises(fit.FitError):
+                thd.record_thd(path)
+
+    def test_bad_records(self):
+        for name in ("thd_record_garbled.dat", "thd_record_no_floor.dat", "thd_record_absent.dat"):
+            with self.assertRaises(fit.FitError, msg=name):
+                thd.record_thd(CASES / name)
+
+    def test_comparison_both_orders(self):
+        first = thd.comparison(-86.0, -89.5, -150.0)
+        second = thd.comparison(-89.5, -86.0, -150.0)
+        self.assertAlmostEqual(first["difference_db"], 3.5)
+        self.assertAlmostEqual(second["difference_db"], 3.5)
+        self.assertAlmostEqual(first["floor_margin_db"], 60.5)
+        self.assertAlmostEqual(second["floor_margin_db"], 64.0)
+        # a floor above the driver's figure leaves a negative margin, which the row fails
+        self.assertAlmostEqual(thd.comparison(-90.0, -100.0, -95.0)["floor_margin_db"], -5.0)
+        with self.assertRaises(fit.FitError):
+            thd.comparison(-90.0, float("nan"), -150.0)
+
+    def test_kit_cells(self):
+        library = CASES / "thd_kit.spice"
+        text = thd.kit_cells(library, ["sky130_fd_sc_hd__buf_2"])
+        self.assertTrue(text.startswith(".subckt sky130_fd_sc_hd__buf_2 "))
+        self.assertTrue(text.rstrip().endswith(".ends"))
+        self.assertNotIn("inv_2", text)
+        with self.assertRaises(fit.FitError):
+            thd.kit_cells(library, ["sky130_fd_sc_hd__buf_4"])
+
+    def test_deck_filled(self):
+        deck = thd.transistor_deck("header.spice", "cells.spice", "kit.spice", Path("/tmp/run"), 1.0)
+        self.assertNotIn("@", deck)
+        self.assertIn("sin(0.6 0.5 100k)", deck)
+        self.assertIn("sin(0.6 -0.5 100k)", deck)
+        self.assertIn("tran 1e-08 3e-05 1e-05 1e-08", deck)
 
 
 if __name__ == "__main__":

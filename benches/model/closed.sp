@@ -63,17 +63,21 @@ echo "offset32 = $&offset32"
 echo "offset63 = $&offset63"
 
 * dc transfer at mid-code, with tolerances far below stage 1's output of tens of microvolts
-* Each point of this circuit needs gmin stepping, about a second, so the sweep is coarse.
+* Each point of this circuit needs gmin stepping, about a second, so the sweep is coarse. It
+* reaches 20 % past a 2 Vpp output. A seventh-order curve of stage 3 follows these points to
+* 5e-5 of the largest current at ss_cold and 4e-4 at ss_hot, whose swing limit is nearest.
+* A wider sweep would take in the sharp bend at the limit, which no such curve follows.
 alter vd4 dc=0
 alter vd3 dc=0
 alter vd2 dc=0
 alter vd1 dc=0
 alter vd0 dc=0
 option reltol=1e-5 vntol=1e-9
-dc vdif -0.9 0.9 0.15
+dc vdif -1.2 1.2 0.2
 let output = v(voutp)-v(voutn)
-let stage_a = v(xamp.a1)-v(xamp.a2)
-wrdata @DIR@/transfer.dat output stage_a
+let stage_b = v(xamp.b1)-v(xamp.b2)
+let summing = v(inp)-v(inn)
+wrdata @DIR@/transfer.dat output stage_b summing
 
 * output limits, two points near each end of the input range
 dc vdif -2 -1.8 0.2
