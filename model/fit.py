@@ -202,12 +202,12 @@ CURVE_DEGREE = 7
 def stage3_curve(stage_b, output, summing, go, load, gm3, degree=CURVE_DEGREE):
     """Stage 3's current against its input, from the closed loop's dc sweep.
 
-    At dc the stage-3 current balances the output node, i3 = (go + load) vo
-    + load vs, where vs is the amplifier's differential input, which the far
-    end of each feedback resistor sits at with the opposite sign. A polynomial
-    of i3 in vb is taken about the point where i3 is zero and scaled by its
-    own slope, giving i3 = gm3 (u + h2 u^2 + ... + h7 u^7) with u the stage-3
-    input from that point. b_low and b_high bound u to the swept range.
+    At dc the stage-3 current balances the output node, so i3 = (go + load) vo
+    + load vs, with vs the amplifier's differential input (each output's
+    feedback resistor ends at -vs). A polynomial of i3 in vb is taken about
+    the point where i3 is zero and scaled by its own slope, which gives
+    i3 = gm3 (u + h2 u^2 + ... + h7 u^7) with u the stage-3 input from that
+    point. b_low and b_high bound u to the swept range.
     """
     stage_b, output, summing = (np.asarray(column, dtype=float) for column in (stage_b, output, summing))
     if not (len(stage_b) == len(output) == len(summing)) or len(stage_b) < degree + 4:
@@ -223,7 +223,7 @@ def stage3_curve(stage_b, output, summing, go, load, gm3, degree=CURVE_DEGREE):
         raise FitError("the stage-3 input does not move over the sweep")
     curve = np.polynomial.Polynomial.fit(stage_b / scale, current, degree).convert()
 
-    # the point of zero current, by Newton steps from the middle of the sweep
+    # the point of zero current, by Newton steps from zero input
     zero = 0.0
     for _ in range(50):
         slope = curve.deriv()(zero)
