@@ -199,6 +199,16 @@ names the test or run that now covers it.
        voltage, and compares against -R / (R + 50 Ohm).
      - ``tests/cases/measure_function.sp`` (a 4.3 kOhm replica, where the nominal formula would be 3.3 mV off) and
        ``measure_void_function_replica.sp`` (no replica, must fail); the function rows at every corner.
+   * - E4
+     - The model's THD was mostly its noise, on over 4 periods (25 kHz bins), and an output curve applied outside
+       the outer Miller loop: -89 to -81 dBc against about -110 dBc for a transistor transient at tt.
+     - high
+     - The tone runs with the noise off, and the curve enters stage 3's transconductance inside the node equations
+       (a seventh-order curve in vb from the closed-loop dc sweep). The model now gives -134.6 to -108.3 dBc at
+       1 Vpp.
+     - project row thd_agreement (the thd testbench at ss_cold, 2 Vpp, model against a transistor transient of the
+       whole driver, at most 6 dB apart): 0.01 dB; ``tests/run_model_tests.py`` (a known cubic inside the model's
+       loop against its predicted third harmonic, the curve fit, and missing or garbled records).
    * - E5
      - The SAR's load was a static 2 pF. A 2 pF capacitor reset to 0 V and switched onto each output pulls the
        output common mode about 0.5 V down, past the DDA's linear range.
@@ -257,6 +267,13 @@ names the test or run that now covers it.
      - The bandwidth route was taken (E11). The trim clock limit is in the datasheet's operating range, and the
        function testbench runs at 1 MHz.
      - decision testbench at every corner; the function testbench at the stated clock.
+   * - P4
+     - At tt and 1 Vpp the transistors' THD would sit near what the transient's time step and window resolve, so
+       the model and the transistors could agree or differ by chance.
+     - medium
+     - The comparison runs at ss_cold and 2 Vpp differential, where the distortion is -89 dBc, and a linear network
+       on the same sources and time steps in the same transient gives the floor.
+     - project row thd_floor (floor at least 20 dB below the transistors' THD): 94.1 dB.
    * - P5
      - A larger gm1 with the trim DAC's replica unchanged would shrink the trim span below +-6 mV.
      - medium

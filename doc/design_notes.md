@@ -171,6 +171,14 @@ The settle testbench first wrote its datasheet table as `wrdata settle_$cload.da
 
 The first fit of the model read each stage's output node alone: a test current into the node gave its conductance and capacitance, and the stage's voltage gain gave its transconductance. At tt (`signoff sim signoff/adc_driver.toml model --corner tt`, extracted stage 1) the model's unity-gain bandwidth came out 11.7 % below the transistors' 49.9 MHz. The node capacitances read that way hold each following stage's gate-drain capacitance multiplied by that stage's gain in the uncompensated amplifier (node a read 4.2 pF at 1 MHz and 1.4 pF above 10 MHz), and the fit lost the input pair's feedthrough into stage 1's output and the delays of stages 2 and 3. The testbench now drives each of the three nodes in turn and inverts the whole impedance matrix. Its admittance matrix is constant from 1 kHz to 300 MHz within 1 % and gives the feedback capacitance across each stage, a delay of 0.10 ns for stage 2 and 0.34 ns for stage 3, and 0.31 pF of feedthrough. The model carries all of them and lands within 2.0 % of the transistors at every corner.
 
+## Model THD from noise and a curve outside the loop
+
+The model's THD row ran with the model's input noise on over 4 periods, so each bin was 25 kHz wide, and it applied the output polynomial, fitted as output against stage 1's output in the closed-loop dc sweep, after the state update. That put the curve outside the outer Miller loop, which suppresses it in the circuit. At tt the noise alone gave -90.0 dBc and the curve alone -91.3 dBc, against -112.6 dBc for the model as it now stands. The curve now enters stage 3's transconductance inside the node equations, as gm3 (vb + h2 vb^2 + ... + h7 vb^7), and the tone runs with the noise off. Its nonlinear part enters the output row as a current taken from the state at the start of each 0.5 ns step, far shorter than any pole that matters at 100 kHz. Stage 3 with the output conductance carries most of the static nonlinearity: at 1 V of output, vb is 1.9 % off linear against 0.3 % for stage 2, so a stage-3 curve alone is enough.
+
+A fifth-order fit in vb over +-0.9 or +-1.2 V flipped the sign of h3 from one corner to the next, and sweeps out to +-1.5 V took in the bend at the swing limit at ss_cold and ss_hot. A seventh-order fit over +-1.2 V in 0.2 V steps stays within 5e-5 of the largest current at ss_cold and 4e-4 at ss_hot, and its harmonic error lies more than 20 dB below the curve's own third harmonic.
+
+The thd testbench (`model/thd.py`, bench `thd`) fits the model and runs its tone at 2 Vpp differential and 100 kHz beside a transistor transient of the whole driver at the same tone, with stage 1 extracted. A linear network around an ideal amplifier shares the transient's sources and time steps and gives its floor. At ss_cold (`signoff sim signoff/adc_driver.toml thd --corner ss_cold`) the model gives -89.21 dBc and the transistors -89.22 dBc, harmonic by harmonic within 0.1 dB (third -89.9 against -90.0 dBc, fifth -97.6 against -97.6 dBc), and the floor lies at -183.3 dBc. Reruns by hand at 5 and 2.5 ns steps and with a 5 us settle gave the same -89.22 dBc. At 1 Vpp the same deck gives -111.1 dBc at ss_cold and -113.4 dBc at tt. A first estimate of the transistors' distortion at 1 Vpp had been -98 dBc at ss_cold, which this deck does not reproduce.
+
 ## Model's open-loop sweep held off its operating point
 
 The model's open-loop sweep first read 41.6 MHz at tt against 44.9 MHz from the closed form of the same node equations. The mid-code trim step (one unit, -116 uV at tt) sat at the open-loop input with nothing to balance it, so the output drifted into its polynomial during the sweep and the gain fell with each later frequency. The transistor testbench closes its loop at dc through inductors. The model testbench now cancels the trim step at the input, and the sweep agrees with the closed form within 0.1 %.
