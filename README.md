@@ -38,7 +38,7 @@ The datasheet is `doc/datasheet.md`.
 | amp | ip/amp.spice | the three stages, both common-mode amplifiers, Cm1 (1.9 pF) and Cm2 (2.6 pF) with their nulling resistors (0.64 and 1.2 kOhm) |
 | adc_driver | ip/adc_driver.spice | amp, feedback, bias, comparator and a kit buffer (sky130_fd_sc_hd__buf_2) on every logic line |
 | trim_ctrl | rtl/trim_ctrl.sv | trim sequencer and code register, routed by flow/run.sh |
-| amp_model | model/amp_model.sv | real-number model of amp: node equations of the three stages and both Miller branches, slew, noise, trim, output curve (parameters fitted by model/bench.py) |
+| amp_model | model/amp_model.sv | real-number model of amp: node equations of the three stages and both Miller branches, slew, noise, trim, stage 3's large-signal curve (parameters fitted by model/bench.py) |
 
 ## Ports
 
@@ -110,7 +110,7 @@ Two rows of the project's own run over the 20 mismatch samples of every corner. 
 
 ## Model, controller and drift
 
-The model bench (`model/bench.py`, bench `model`) fits the model at each corner from three simulations of the blocks. The amplifier with its Miller branches taken out is driven at its input and by a test current into each stage output in turn, and the inverse of that impedance matrix gives each stage's transconductance, delay and feedback capacitance and each node's conductance and capacitance. The compensation and feedback parts are simulated alone, and the driver's dc transfer, 2 V step, trim end codes and input noise give the output polynomial, swing, slew, trim step and noise density. The bench then runs the model in Icarus for its open-loop unity-gain bandwidth and its THD at 100 kHz. `tests/run_model_tests.py` checks the fit against a known network, the figures against known signals, and the Icarus model against the closed form of its own equations.
+The model bench (`model/bench.py`, bench `model`) fits the model at each corner from three simulations of the blocks. The amplifier with its Miller branches taken out is driven at its input and by a test current into each stage output in turn, and the inverse of that impedance matrix gives each stage's transconductance, delay and feedback capacitance and each node's conductance and capacitance. The compensation and feedback parts are simulated alone, and the driver's dc transfer, 2 V step, trim end codes and input noise give stage 3's curve (its current against its input, inside the node equations), the swing, slew, trim step and noise density. The bench then runs the model in Icarus for its open-loop unity-gain bandwidth and, with its noise off, its THD at 100 kHz. The thd bench (`model/thd.py`) fits the model at ss_cold and compares its THD at 2 Vpp differential and 100 kHz with a transistor transient of the whole driver at the same tone, beside a linear network in the same transient that gives the floor. `tests/run_model_tests.py` checks the fit against a known network, the figures against known signals, and the Icarus model against the closed form of its own equations.
 
 The controller bench (`benches/logic/run.sh`, bench `logic`) fits the model at tt and runs 44 trims of `rtl/trim_ctrl.sv` around it with a behavioural comparator, over offsets of both signs and beyond the span, checking each final code, restores, a load and a start while busy, and the output sequence. Its reset bench counts unknown outputs of four controllers reset with the clock running and stopped. The planted fault `tests/faults/inverted_decision.patch` raises the failure count to 44.
 

@@ -174,13 +174,13 @@ The yield is computed by `benches/datasheet/trim_yield.py`. It runs the controll
 
 ## Amplifier model
 
-`model/amp_model.sv` is a real-number SystemVerilog model of the amplifier. It writes the differential gain as the node equations of the three stage outputs and the two Miller branches, so its poles and the Miller zeros come from the same elements as in the circuit. Stage 1's current saturates (slew), the input carries a seeded white noise source at the amplifier's 100 kHz density and the trim DAC's offset, and the output passes a fifth-order polynomial and the swing limits.
+`model/amp_model.sv` is a real-number SystemVerilog model of the amplifier. It writes the differential gain as the node equations of the three stage outputs and the two Miller branches, so its poles and the Miller zeros come from the same elements as in the circuit. Stage 3's current follows a seventh-order curve of its input inside the node equations, so the loop suppresses its distortion as in the circuit. Stage 1's current saturates (slew), the input carries a seeded white noise source at the amplifier's 100 kHz density and the trim DAC's offset, and the output passes the swing limits.
 
 The model bench (`model/bench.py`) fits every parameter at the corner that it runs at, from three simulations of the blocks through the sign-off netlists:
 
 - the amplifier with its Miller branches taken out, driven at its input and by a test current into each stage output in turn, whose admittance matrix gives each stage's transconductance, delay, feedback capacitance, and node conductance and capacitance;
 - the compensation and feedback parts alone, which give Cm1, Cm2, their nulling resistors, Rin and Rf;
-- the driver in its loop, whose dc transfer gives the output polynomial and swing, whose 2 V step gives the slew rate, and whose codes 0 and 63 give the trim step. The input noise comes from .noise on the whole amplifier.
+- the driver in its loop, whose dc transfer gives stage 3's curve and the swing, whose 2 V step gives the slew rate, and whose codes 0 and 63 give the trim step. The input noise comes from .noise on the whole amplifier.
 
 It then runs the model in Icarus. The unity-gain bandwidth comes from a sweep of the open-loop model and the THD from the closed loop at 100 kHz.
 
