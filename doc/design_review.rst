@@ -207,7 +207,7 @@ names the test or run that now covers it.
        (a seventh-order curve in vb from the closed-loop dc sweep). The model now gives -134.6 to -108.3 dBc at
        1 Vpp.
      - project row thd_agreement (the thd testbench at ss_cold, 2 Vpp, model against a transistor transient of the
-       whole driver, at most 6 dB apart): 0.01 dB; ``tests/run_model_tests.py`` (a known cubic inside the model's
+       whole driver, at most 6 dB apart): under 0.01 dB; ``tests/run_model_tests.py`` (a known cubic inside the model's
        loop against its predicted third harmonic, the curve fit, and missing or garbled records).
    * - E5
      - The SAR's load was a static 2 pF. A 2 pF capacitor reset to 0 V and switched onto each output pulls the
