@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout function measure-test table-test yield-test model-test flow flow-test test signoff crossings datasheet datasheet-plots clean
+.PHONY: all netlists layout function measure-test table-test yield-test model-test flow flow-test test signoff crossings range datasheet datasheet-plots clean
 
 all: netlists logic-build function
 
@@ -73,6 +73,42 @@ crossings: netlists logic-build layout
 	    > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  echo "== $$bench $$corner"; grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# operating ranges, each bracketed at the sign-off corners with nominal devices, outside CI
+# Each run is one signoff sim with its own log in build/range. A row that misses outside its range
+# is the point of the run, so only a run that breaks fails the target.
+RANGE_CONFIG  := benches/range/range.toml
+RANGE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RANGE_RUNS    := swing input_cm input_cm_gain load load_edge load_idle vcm vcm_trim vcm_low vcm_high vcm_function \
+                 clock clock_slow clock_function ibias ibias_function
+RANGE_swing          := transfer --at swing=1.2,1.4,1.6
+RANGE_input_cm       := transfer openloop --at vin_cm=0.3,0.45,0.75,0.9
+RANGE_input_cm_gain  := openloop --at vin_cm=0.5,0.55,0.8,0.85
+RANGE_load           := loop cmloop settle --at cload=3p,4p
+RANGE_load_edge      := loop --at cload=2.2p,2.5p
+RANGE_load_idle      := loop cmloop settle --at cload_idle=0,0.1p
+RANGE_vcm            := transfer trimspan --at vcm_v=0.75,0.8,1.0,1.05
+RANGE_vcm_trim       := trimspan --at vcm_v=0.7
+RANGE_vcm_low        := cmerror --at vcm_low=0.75 --at vcm_high=0.9
+RANGE_vcm_high       := cmerror --at vcm_low=0.9 --at vcm_high=1.0,1.05,1.1
+RANGE_vcm_function   := function --at vcm_v=0.75,1.0
+RANGE_clock          := comparator --at tclk=588n,500n
+RANGE_clock_slow     := comparator --at tclk=4u
+RANGE_clock_function := function --at tclk=714n
+RANGE_ibias          := openloop loop cmloop settle trimspan --at ibias_a=8u,12u
+RANGE_ibias_function := function --at ibias_a=8u,12u
+
+range: netlists logic-build layout
+	@rm -f $(RANGE_RUNS:%=build/range/%.log)
+	@$(MAKE) --no-print-directory $(RANGE_RUNS:%=build/range/%.log)
+	@! grep -E ": ([0-9]+ of [0-9]+ runs failed|ngspice:|the measure|the deck)" $(RANGE_RUNS:%=build/range/%.log)
+
+build/range/%.log:
+	@mkdir -p $(@D)
+	@echo "== range $*: $(RANGE_$*)"
+	@/usr/bin/time -f "cpu %U s user, %S s system, %e s wall" signoff sim $(RANGE_CONFIG) $(RANGE_$*) \
+	  --corner $(RANGE_CORNERS) --samples 0 -j 2 --out build/signoff/range.$* > $@ 2>&1; \
+	  grep -E "^[a-z]+ [a-z_0-9]+ .*: |^cpu " $@
 
 # datasheet plots into doc/plots, outside CI, needs matplotlib and numpy
 # Every run copies its tables out of its run folder, which the next run of the same bench empties.

@@ -4,6 +4,12 @@ adc_driver output common-mode error over a -1 V to +1 V differential output and 
 .include $ROOT/ip/amp.spice
 .include $ROOT/ip/adc_driver.spice
 
+* reference range, moved by signoff sim --at
+.param vcm_low=0.85
+.param vcm_high=0.95
+.csparam vcm_low={vcm_low}
+.csparam vcm_high={vcm_high}
+
 * supplies and references
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
@@ -28,7 +34,8 @@ cl2 voutn 0 2p
 * so the output steps from +1 V to -1 V in 0.25 V.
 * Every operating point of the whole driver needs gmin stepping, about a second each, which is why
 * the sweep is kept to nine points.
-dc vsp 0.0975 1.1025 0.125625 vcm 0.85 0.95 0.05
+let vcm_step = (vcm_high-vcm_low)/2
+dc vsp 0.0975 1.1025 0.125625 vcm $&vcm_low $&vcm_high $&vcm_step
 let outp = v(voutp)
 let outn = v(voutn)
 let ref = v(vcm)

@@ -5,10 +5,16 @@ adc_driver whole circuit: power-up, reset, production trim through the controlle
 .include $ROOT/ip/amp.spice
 .include $ROOT/ip/adc_driver.spice
 
+* operating conditions, moved by signoff sim --at
+* The measure windows are fixed in time, so tclk must stay at 1u or below for the trim to end by 47 us.
+.param ibias_a=10u
+.param vcm_v=0.9
+.param tclk=1u
+
 * supply ramp and references
 vdd vdd 0 pwl(0 0 2u {vdd})
-vcm vcm 0 pwl(0 0 2u 0.9)
-ibias 0 ibias 10u
+vcm vcm 0 pwl(0 0 2u {vcm_v})
+ibias 0 ibias {ibias_a}
 
 * sources through 50 Ohm: held at 0.6 V through power-up and trim, then -0.5, 0 and +0.5 V differential
 vsp sp 0 pwl(0 0 2u 0.6 50u 0.6 50.002u 0.35 53u 0.35 53.002u 0.6 56u 0.6 56.002u 0.85)
@@ -23,7 +29,7 @@ vreplica replica 0 0.15
 XRREPLICA replica 0 0 sky130_fd_pr__res_high_po w=2.85 l=42.63
 
 * trim clock, reset and start, 2 ns edges
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vclk clk 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 vrst rst_n 0 pwl(0 0 3.3u 0 3.302u {vdd})
 vstart trim_start 0 pwl(0 0 14.3u 0 14.302u {vdd} 18.3u {vdd} 18.302u 0)
 

@@ -3,14 +3,18 @@ adc_driver open-loop gain and unity-gain bandwidth, feedback network as load
 .options num_threads=1
 .include $ROOT/ip/amp.spice
 
+* operating conditions, moved by signoff sim --at
+.param ibias_a=10u
+.param vin_cm=0.6
+
 * supplies and references
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
-ibias 0 ibias 10u
+ibias 0 ibias {ibias_a}
 
 * sources, 0.6 V through 50 Ohm
-vsp sp 0 0.6
-vsn sn 0 0.6
+vsp sp 0 {vin_cm}
+vsn sn 0 {vin_cm}
 rsp sp vinp 50
 rsn sn vinn 50
 

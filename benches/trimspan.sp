@@ -4,10 +4,14 @@ adc_driver trim span: offset referred to the input at the ends and the middle of
 .include $ROOT/ip/amp.spice
 .include $ROOT/ip/adc_driver.spice
 
+* operating conditions, moved by signoff sim --at
+.param ibias_a=10u
+.param vcm_v=0.9
+
 * supplies and references
 vdd vdd 0 {vdd}
-vcm vcm 0 0.9
-ibias 0 ibias 10u
+vcm vcm 0 {vcm_v}
+ibias 0 ibias {ibias_a}
 
 * inputs held at 0.6 V through their 50 Ohm sources
 vsp sp 0 0.6
