@@ -80,7 +80,7 @@ crossings: netlists logic-build layout
 RANGE_CONFIG  := benches/range/range.toml
 RANGE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 RANGE_RUNS    := swing input_cm input_cm_gain load load_edge load_idle vcm vcm_trim vcm_low vcm_high vcm_function \
-                 clock clock_slow clock_function ibias ibias_function
+                 clock clock_slow clock_function ibias ibias_low ibias_high ibias_function
 RANGE_swing          := transfer --at swing=1.2,1.4,1.6
 RANGE_input_cm       := transfer openloop --at vin_cm=0.3,0.45,0.75,0.9
 RANGE_input_cm_gain  := openloop --at vin_cm=0.5,0.55,0.8,0.85
@@ -96,12 +96,17 @@ RANGE_clock          := comparator --at tclk=588n,500n
 RANGE_clock_slow     := comparator --at tclk=4u
 RANGE_clock_function := function --at tclk=714n
 RANGE_ibias          := openloop loop cmloop settle trimspan --at ibias_a=8u,12u
+RANGE_ibias_low      := openloop --at ibias_a=9u,9.5u
+RANGE_ibias_high     := openloop loop settle trimspan function --at ibias_a=15u
 RANGE_ibias_function := function --at ibias_a=8u,12u
 
 range: netlists logic-build layout
 	@rm -f $(RANGE_RUNS:%=build/range/%.log)
 	@$(MAKE) --no-print-directory $(RANGE_RUNS:%=build/range/%.log)
-	@! grep -E ": ([0-9]+ of [0-9]+ runs failed|ngspice:|the measure|the deck)" $(RANGE_RUNS:%=build/range/%.log)
+	@status=0; for log in $(RANGE_RUNS:%=build/range/%.log); do \
+	  grep -q "^Not a sign-off" $$log || { echo "$$log: signoff sim did not finish"; status=1; }; \
+	  ! grep -E ": ([0-9]+ of [0-9]+ runs failed|ngspice:|the measure|the deck)" $$log || status=1; \
+	done; exit $$status
 
 build/range/%.log:
 	@mkdir -p $(@D)
