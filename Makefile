@@ -79,11 +79,12 @@ crossings: netlists logic-build layout
 # is the point of the run, so only a run that breaks fails the target.
 RANGE_CONFIG  := benches/range/range.toml
 RANGE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-RANGE_RUNS    := swing input_cm input_cm_gain load load_edge load_idle vcm vcm_trim vcm_low vcm_high vcm_function \
+RANGE_RUNS    := swing input_cm input_cm_gain input_cm_edge load load_edge load_idle vcm vcm_trim vcm_low vcm_high vcm_function \
                  clock clock_slow clock_function ibias ibias_low ibias_high ibias_function
 RANGE_swing          := transfer --at swing=1.2,1.4,1.6
 RANGE_input_cm       := transfer openloop --at vin_cm=0.3,0.45,0.75,0.9
 RANGE_input_cm_gain  := openloop --at vin_cm=0.5,0.55,0.8,0.85
+RANGE_input_cm_edge  := transfer --at vin_cm=0.5,0.85
 RANGE_load           := loop cmloop settle --at cload=3p,4p
 RANGE_load_edge      := loop --at cload=2.2p,2.5p
 RANGE_load_idle      := loop cmloop settle --at cload_idle=0,0.1p
