@@ -72,20 +72,29 @@ The code register is volatile, so a code must be trimmed or restored after every
 | restore | load high for at least 3 cycles of a running clk, code_in stable while load is high; code follows from the third clk edge after load rises |
 | while busy | load and trim_start are ignored |
 
-The trim clock may run at up to 1.4 MHz. The comparator's first preamplifier is band-limited near 1 MHz to keep the driver's noise out of the decisions, so a decision must allow the preamplifier to recover from the previous one before the next sample. Its testbench decides every 50 uV input right at every corner at 1 MHz and at 1.4 MHz, and misses 2 of 10 at ss_hot at 2.5 MHz. The whole-circuit testbench runs the trim at 1 MHz.
-
-| Operating condition | Range | Shown by |
-|---|---|---|
-| supply vdd | 1.71 to 1.89 V | every testbench at the five corners |
-| temperature | -40 to 85 C | every testbench at the five corners |
-| load on each output | 2 pF, and 0.3 pF with the sampling capacitors off | loop and settle testbenches |
-| acquisition | a 2 pF capacitor reset to 0 V switched onto each output through the SAR's transmission gate, at +-1 V differential | acquire testbench |
-| supply ramp | 2 us to 50 us from 0 V, vcm ramped with vdd | function and powerup testbenches |
-| source common mode | 0.6 V through 50 Ohm | every closed-loop testbench |
-| ibias | 10 uA into the pin | every testbench |
-| trim clock | up to 1.4 MHz, 1 MHz nominal | comparator testbench at 1.4 MHz, whole circuit at 1 MHz |
+The trim clock may run at up to 1.4 MHz. The comparator's first preamplifier is band-limited near 1 MHz to keep the driver's noise out of the decisions, so a decision must allow the preamplifier to recover from the previous one before the next sample. Its testbench decides every 50 uV input right at every corner up to 1.7 MHz, and misses 1 of 10 at ss_hot at 2.0 MHz.
 
 Each bit of the trim auto-zeroes the comparator for its first 2 cycles, samples from the 4th, strobes in the 5th and takes the decision at its end. During the search the DAC's search cell subtracts half a code step, so trial code t is tested halfway between t - 1 and t and the search ends on the nearest code.
+
+## Operating range
+
+Each line of this table was bracketed by `make range` (outside CI) at the five sign-off corners with nominal devices and stage 1 extracted, as one `signoff sim benches/range/range.toml` run a line whose log lands in `build/range`. The condition was moved one at a time from its nominal value, with every other condition nominal. The last column names the run in the Makefile (RANGE_name) and the row that fails first just outside the range.
+
+| Condition | Range | Worst inside the range | First miss outside | Runs |
+|---|---|---|---|---|
+| supply vdd | 1.71 to 1.89 V | | | every testbench at the five corners |
+| temperature | -40 to 85 C | | | every testbench at the five corners |
+| output swing and differential input, gain -1 | +-1.4 V differential | settled error 0.78 mV against 1 mV at ss_hot | 188 mV at +-1.6 V, ss_hot | swing (closed-loop dc transfer against -R/(R + 50 Ohm) vin) |
+| output swing within half an LSB of a straight line | +-1.2 V differential | end-point nonlinearity 0.009 mV at ss_hot | 0.375 mV at +-1.4 V, ss_hot | swing |
+| source common mode | 0.5 to 0.85 V | DC gain 90.5 dB at 0.5 V, ff_hot; settled error at most 0.35 mV | DC gain 89.2 dB at 0.45 V, ff_hot; at 0.9 V stage 1 leaves its range at ss_cold (15.7 mV of error) | input_cm, input_cm_gain, input_cm_edge |
+| vcm | 0.75 to 1.0 V | output common-mode error 9.58 mV against 10 mV at 1.0 V, ss_hot; trim span 6.006 mV against 6 mV at 0.75 V, ss_cold; a trim at both ends ends on code 32 with at most 129 uV of offset and 0.30 mV of error | common-mode error 30.3 mV at 1.05 V, ss_hot; trim span 5.67 mV at 0.7 V, ss_cold | vcm, vcm_trim, vcm_low, vcm_high, vcm_function |
+| load on each output | 0 to 2.5 pF | differential phase margin 55.3 deg at 2.5 pF, ff_hot; settling 114.5 ns with no load, ss_hot; common-mode margins at least 85 deg from 0 to 4 pF | phase margin 53.4 deg at 3 pF, ff_hot | load, load_edge, load_idle |
+| acquisition | a 2 pF capacitor reset to 0 V switched onto each output through the SAR's transmission gate, at +-1 V differential | | | acquire testbench |
+| supply ramp | 2 us to 50 us from 0 V, vcm ramped with vdd | | | function and powerup testbenches |
+| trim clock | 250 kHz to 1.4 MHz | whole circuit at 1.4 MHz: code 32, offset at most 118 uV, error at most 0.28 mV; comparator alone right at every corner up to 1.7 MHz and down to 250 kHz | comparator: 1 of 10 decisions wrong at 2.0 MHz, ss_hot | clock, clock_slow, clock_function |
+| ibias | 9 to 12 uA | gain-bandwidth 20.2 MHz at 9 uA, ss_hot; power 2.09 mW at 12 uA, tt; phase margin at least 57.1 deg and DC gain at least 92.05 dB at 12 uA | gain-bandwidth 18.6 MHz at 8 uA, ss_hot; power 2.63 mW at tt and DC gain 89.0 dB at ff_hot at 15 uA | ibias, ibias_low, ibias_high, ibias_function |
+
+Some lines were run at fewer points than the others. At 9 uA of ibias only the open-loop testbench ran, and the settling, trim span, function error and the loops were run at 8 and 12 uA, where they pass (settling at most 132 ns, trim span at least 6.80 mV, error at most 0.29 mV). The common-mode loops were not run at 9 or 15 uA. Every trim in these runs used nominal devices and ended on code 32, and no trim over mismatch was run at the ends of a range. The whole-circuit testbench's measurement windows are fixed in time, so it runs only at 1 MHz and above, and the low end of the trim clock rests on the comparator testbench alone. At 250 kHz that testbench decides right at every corner, but at ff_cold and ff_hot its latch-delay reading is void because the output moves before the strobe in at least one decision, and this was not looked into. A slower clock was not tried in the set, and a hand run at 100 kHz stopped on a time step too small at 410 us. The vcm range has only 0.4 mV of margin on the output common-mode row at 1.0 V and 6 uV on the trim span at 0.75 V.
 
 ## Electrical characteristics
 
