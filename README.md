@@ -88,14 +88,16 @@ These figures come from the run `signoff run signoff/adc_driver.toml` in the las
 | peak-to-peak differential output after a 50 us supply ramp (the project's own row) | at most 0.5 mV | 0 mV | | extracted stage 1 | met |
 | trim DAC current within 1 % after a 2 us supply ramp (the project's own row) | at most 12 us | 8.4 to 10.5 us | ss_hot | DAC schematic | met |
 | integrated differential output noise into 2 pF, 10 Hz to 1 GHz (the project's own row) | at most 141 uV | 201.7 to 281.1 uV | ff_hot | extracted stage 1 | missed, pending |
-| trim decision noise referred to the input, estimate from .noise (the project's own row) | at most 55 uV | 19.8 to 25.9 uV | ff_hot | extracted stage 1 | met |
+| trim decision noise referred to the input, estimate from .noise, the comparator's own share counted at sample and at strobe (the project's own row) | at most 55 uV | 22.7 to 31.4 uV | ss_hot | extracted stage 1 | met |
 | model unity-gain bandwidth against the transistors' | at most 15 % | 4.4 to 5.2 % | ff_cold | model fitted on extracted stage 1 | met |
 | controller bench around the model, failures | 0 | 0 | | model at tt, RTL | met |
 | unknown controller outputs after reset, Icarus | 0 | 0 | | RTL | met |
 | worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.382 ns | | routed controller | met |
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 ns | 0.195 ns | | routed controller | met |
 | routing, DRC and antenna violations of the controller | 0 | 0 | | routed controller | met |
-| THD at 1 Vpp differential and 100 kHz, closed loop (stretch) | at most -80 dBc | -91.4 to -82.2 dBc | ff_hot | model | met |
+| THD at 1 Vpp differential and 100 kHz, closed loop, noise off (stretch) | at most -80 dBc | -134.6 to -108.3 dBc | ss_hot | model | met |
+| THD of the model against a transistor transient of the whole driver, 2 Vpp differential at 100 kHz, ss_cold (the project's own row) | at most 6 dB apart | under 0.01 dB (-89.21 against -89.22 dBc) | | model and extracted stage 1 | met |
+| floor of that transient, a linear network on the same sources and time steps, below the transistors' THD (the project's own row) | at least 20 dB | 94.1 dB (floor -183.3 dBc) | | ideal network in the same transient | met |
 | input offset before trim, sigma of 20 samples | reported | 0.85 to 0.86 mV | | extracted stage 1 | |
 | closed-loop output noise at 100 kHz, resistors included | reported | 26.9 to 36.1 nV/rtHz | | extracted stage 1 | |
 | offset drift from -40 to 85 C after a trim at 27 C, 20 samples at tt | reported | 0.04 to 0.58 uV/C (mean 0.24) | | extracted stage 1 | |
@@ -104,7 +106,9 @@ The drawn first stage alone is judged by `signoff run signoff/stage1.toml`: zero
 
 The largest pre-trim offset over the 100 mismatch samples of that run is 1.69 mV (ss_cold), against a trim span of at least 6.92 mV each side, so the worst sample leaves 5.2 mV of the span unused, and the span covers 8 pre-trim sigmas. The trimmed codes lie between 26 and 39. The pre-trim sigma fell from 1.11 to 0.85 mV once the feedback resistors became arrays, because their ratio mismatch across the 0.15 V between the source and amplifier common modes makes part of the offset.
 
-Every row of the specification is met at every corner, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS. `signoff run signoff/adc_driver.toml` ends SIGNOFF OPEN, because the project's own row on the integrated output noise misses at every corner and stands in `signoff/pending` after five recorded attempts (design notes, "Integrated output noise over its row"). The driver's noise limits a 12-bit SAR over +-1 V to 66.8 to 68.9 dB of SNR, or 10.8 to 11.2 effective bits (datasheet, "Noise into the SAR"). The pending list, which CI prints, also holds the four blocks of the signal path that are not drawn yet.
+Every row of the specification is met at every corner, and `signoff run signoff/stage1.toml` ends SIGNOFF PASS. `signoff run signoff/adc_driver.toml` ends SIGNOFF OPEN, because the project's own row on the integrated output noise misses at every corner and stands in `signoff/pending`. The driver's noise limits a 12-bit SAR over +-1 V to 66.8 to 68.9 dB of SNR, or 10.8 to 11.2 effective bits (datasheet, "Noise into the SAR"). The pending list, which CI prints, also holds the four blocks of the signal path that are not drawn yet.
+
+The outnoise testbench splits its figure by band, at the loop's crossover and at the frequency where the loop's phase reaches -180 deg (both read from Tian's probe in the same deck), and by block, with `benches/noise_split.py`. In the same sign-off run at tt, 31.6 uV of the 239.4 uV lies below 1 MHz, 110.2 uV from there to the 13.4 MHz crossover, 174.4 uV from there to 44.9 MHz and 117.5 uV above. By block, stage 1 gives 137.0 uV, the stage-3 sinks 110.2 uV, stage 2 103.4 uV, the feedback resistors 80.6 uV, the nulling resistors 74.6 uV, the stage-3 drivers 58.7 uV and the DDA 12.5 uV (at ff_hot 167.8, 131.4, 119.4, 92.1, 75.9, 69.5 and 14.4 uV of 281.1 uV). Stage 1 and the network alone, through a clean single-pole fall at the lowest crossover that the gain-bandwidth row allows at ss_hot, would give 144 uV, so no budget closes without a larger first stage and a quieter output stage, and no further attempt was made (design notes, "Integrated output noise by band and by block").
 
 Two rows of the project's own run over the 20 mismatch samples of every corner. The output common mode stays within 5.9 mV of vcm at rest and at both ends of the swing (the cmoffset testbench, three operating points of the whole driver), and the settled output error stays within 0.78 mV, most of it the ratio mismatch of the feedback arrays plus the trimmed offset times the noise gain of 2 (the function testbench). The acquisition testbench switches a 2 pF capacitor reset to 0 V onto each output through kit transmission gates, with the outputs at +1 V and then -1 V differential. The output common mode dips to 0.39 V and the differential output comes back within 0.24 mV (half an LSB) in at most 82 ns. The powerup testbench ramps vdd and vcm over 50 us with the inputs at 0.6 V and checks that the outputs settle with no limit cycle. The runs at the crossings of the specification's ranges are kept in `doc/crossings.md`.
 

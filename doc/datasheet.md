@@ -115,7 +115,8 @@ Every figure comes from the run `signoff run signoff/adc_driver.toml` on this re
 | Input noise density, amplifier | 100 kHz, trim at mid-code | 10.8 | 13.1 | 14.9 | nV/rtHz | extracted |
 | Output noise density, closed loop | 100 kHz, resistors included | 26.9 | 31.9 | 36.1 | nV/rtHz | extracted |
 | Output noise, closed loop, integrated | differential, 10 Hz to 1 GHz into 2 pF | 201.7 | 239.4 | 281.1 | uV rms | extracted |
-| THD | 1 Vpp differential at 100 kHz, closed loop, 2 pF | -91.4 | -88.1 | -82.2 | dBc | model |
+| THD | 1 Vpp differential at 100 kHz, closed loop, 2 pF, noise off | -134.6 | -112.6 | -108.3 | dBc | model |
+| THD | 2 Vpp differential at 100 kHz, closed loop, 2 pF, ss_cold only | | | -89.2 | dBc | extracted |
 | Input offset before trim, sigma | 20 mismatch samples a corner | 848 | 851 | 862 | uV | extracted |
 | Input offset after trim | 20 mismatch samples a corner, largest magnitude | | 112.5 | 129.3 | uV | extracted |
 | Trim decision noise | referred to the input, estimate from .noise, comparator's share counted twice | 22.7 | 25.9 | 31.4 | uV rms | extracted |
@@ -191,15 +192,17 @@ The model bench (`model/bench.py`) fits every parameter at the corner that it ru
 - the compensation and feedback parts alone, which give Cm1, Cm2, their nulling resistors, Rin and Rf;
 - the driver in its loop, whose dc transfer gives stage 3's curve and the swing, whose 2 V step gives the slew rate, and whose codes 0 and 63 give the trim step. The input noise comes from .noise on the whole amplifier.
 
-It then runs the model in Icarus. The unity-gain bandwidth comes from a sweep of the open-loop model and the THD from the closed loop at 100 kHz.
+It then runs the model in Icarus. The unity-gain bandwidth comes from a sweep of the open-loop model and the THD from the closed loop at 100 kHz with the model's noise off, from two whole periods after one period of settling.
 
 | Corner | Transistors, UGB | Model, UGB | Error | THD (model) |
 |---|---|---|---|---|
-| tt | 26.4 MHz | 27.6 MHz | 4.7 % | -88.1 dBc |
-| ss_cold | 28.5 MHz | 29.8 MHz | 4.5 % | -88.8 dBc |
-| ss_hot | 21.9 MHz | 22.8 MHz | 4.4 % | -83.9 dBc |
-| ff_cold | 34.0 MHz | 35.8 MHz | 5.2 % | -91.4 dBc |
-| ff_hot | 26.4 MHz | 27.7 MHz | 5.0 % | -82.2 dBc |
+| tt | 26.4 MHz | 27.6 MHz | 4.7 % | -112.6 dBc |
+| ss_cold | 28.5 MHz | 29.8 MHz | 4.5 % | -111.7 dBc |
+| ss_hot | 21.9 MHz | 22.8 MHz | 4.4 % | -108.3 dBc |
+| ff_cold | 34.0 MHz | 35.8 MHz | 5.2 % | -134.6 dBc |
+| ff_hot | 26.4 MHz | 27.7 MHz | 5.0 % | -120.7 dBc |
+
+The thd testbench (`model/thd.py`) checks the THD against the transistors at ss_cold and 2 Vpp, where the distortion stands far above what the transient itself can add. It fits the model there and runs its tone at 2 Vpp differential and 100 kHz, and a transient of the whole driver with stage 1 extracted runs the same tone. In the same transient a linear network of the same gain, around an ideal amplifier, shares the sources and every time step, and its THD is the floor of the transient and its record. The model gives -89.21 dBc and the transistors -89.22 dBc, and the floor lies at -183.3 dBc, 94.1 dB below. The third and fifth harmonics agree within 0.1 dB. Most of the static nonlinearity lies in stage 3 with the output conductance, which is why one stage-3 curve carries the model's distortion.
 
 The model bench compares first 0 dB crossings, of the transistors' open-loop gain and of the model's. With the gain shelf gone they lie 5 to 10 % above the gain-bandwidth read from the slope.
 
@@ -237,6 +240,8 @@ The drawn first stage with its trim DAC, 220 by 392 um (`layout/stage1.py`, plot
 
 ## Known limits
 
-The integrated output noise misses the project's row of 141 uV rms at every corner (233.9 to 312.3 uV, "Noise into the SAR" above). It stands in `signoff/pending` with its best figure.
+The integrated output noise misses the project's row of 141 uV rms at every corner (201.7 to 281.1 uV, "Noise into the SAR" above). Its split shows that no design within the gain-bandwidth row and stage 1's headroom can meet it, and it stands in `signoff/pending` with its best figure.
+
+The driver is two views, the analog subcircuit and the routed controller, and not yet a hard macro. Only stage 1 and its trim DAC are drawn, and every other block is simulated from its schematic with estimated wire loads.
 
 The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.87 mV against 10 mV and 0.78 mV against 1 mV at worst. During a slow supply ramp at ss_cold the outputs can swing about +-1 V differential while vdd passes from about 1.25 to 1.48 V, below the operating range, and they settle before vdd reaches 1.71 V (design notes, "Differential burst during a slow supply ramp"). Chopped operation is not part of this design.
