@@ -11,10 +11,10 @@ vcm vcm 0 0.9
 ibias 0 ibias 10u
 
 * sources through 50 Ohm, 1 ns edges
-* They swing 1.005 times the output to make up for the 50 Ohm in series with Rin. The output sits at
+* They swing 1.01 times the output to make up for the 50 Ohm in series with Rin. The output sits at
 * +1 V differential for the first acquisition and steps to -1 V at 700 ns, while the switches are open.
-vsp sp 0 pwl(0 0.0975 700n 0.0975 701n 1.1025)
-vsn sn 0 pwl(0 1.1025 700n 1.1025 701n 0.0975)
+vsp sp 0 pwl(0 0.095 700n 0.095 701n 1.105)
+vsn sn 0 pwl(0 1.105 700n 1.105 701n 0.095)
 rsp sp vinp 50
 rsn sn vinn 50
 

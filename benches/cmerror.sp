@@ -30,12 +30,12 @@ cl1 voutp 0 2p
 cl2 voutn 0 2p
 
 .control
-* The sources swing 1.005 times the output, which makes up for the 50 Ohm in series with Rin,
+* The sources swing 1.01 times the output, which makes up for the 50 Ohm in series with Rin,
 * so the output steps from +1 V to -1 V in 0.25 V.
 * Every operating point of the whole driver needs gmin stepping, about a second each, which is why
 * the sweep is kept to nine points.
 let vcm_step = (vcm_high-vcm_low)/2
-dc vsp 0.0975 1.1025 0.125625 vcm $&vcm_low $&vcm_high $&vcm_step
+dc vsp 0.095 1.105 0.12625 vcm $&vcm_low $&vcm_high $&vcm_step
 let outp = v(voutp)
 let outn = v(voutn)
 let ref = v(vcm)

@@ -23,8 +23,8 @@ cl1 voutp 0 2p
 cl2 voutn 0 2p
 
 .control
-* differential output +1, 0 and -1 V, with the sources at 1.005 times the output as in cmerror
-dc vsp 0.0975 1.1025 0.5025
+* differential output +1, 0 and -1 V, with the sources at 1.01 times the output as in cmerror
+dc vsp 0.095 1.105 0.505
 let outp = v(voutp)
 let outn = v(voutn)
 let ref = v(vcm)

@@ -270,6 +270,10 @@ The first preamplifier's pole sat near 13 MHz and the second stage's near 50 MHz
 
 The decision testbench integrated the noise at the latch input once, in the sample phase, and its comment put the comparator's own share at about 2 uV. The stage-2 clamps release at sample and the latch fires at strobe one cycle later, so the preamplifiers' and input switches' noise, through a pole of 160 to 245 ns, is sampled twice and the two samples are uncorrelated. The per-device split of the same .noise run gives that share as 13.8 uV at tt and 15.7 uV at ff_hot referred to the input, about 38 % of the power at tt, with the first preamplifier the largest part. `benches/decision_share.py` now adds it a second time in power, and the figure rose from 19.8 to 25.9 uV to 22.7 to 31.4 uV over the corners (`signoff sim signoff/adc_driver.toml decision`, stage 1 extracted), within the row's 55 uV.
 
+## Full-scale testbenches half a percent short
+
+The cmerror, cmoffset and acquire testbenches drove their sources at 1.005 times the wanted output, which made up for the 50 Ohm source in series with a 10 kOhm Rin. With the 5 kOhm network the loss is 1 %, so the outputs reached only about +-0.995 V, as a closed-loop transfer at tt showed. The sources now swing 1.01 times the output, and the acquire testbench's settled levels read +0.9997 and -1.0002 V at tt. The output common-mode error at tt moved from 0.99 to 1.00 mV.
+
 ## Comparator testbench blind to hysteresis
 
 The comparator testbench put small steps only after large steps of the opposite sign, where the part of the large step that has not yet decayed helps the decision. A comparator that had not recovered still passed. At 2.5 MHz the new same-sign cases (+10 mV then +50 uV, -10 mV then -50 uV) fail at ss_hot while the old ones pass, so the sequence now holds both.
