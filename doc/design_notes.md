@@ -272,7 +272,7 @@ The decision testbench integrated the noise at the latch input once, in the samp
 
 ## Full-scale testbenches half a percent short
 
-The cmerror, cmoffset and acquire testbenches drove their sources at 1.005 times the wanted output, which made up for the 50 Ohm source in series with a 10 kOhm Rin. With the 5 kOhm network the loss is 1 %, so the outputs reached only about +-0.995 V, as a closed-loop transfer at tt showed. The sources now swing 1.01 times the output, and the acquire testbench's settled levels read +0.9997 and -1.0002 V at tt. The output common-mode error at tt moved from 0.99 to 1.00 mV.
+The cmerror, cmoffset and acquire testbenches drove their sources at 1.005 times the wanted output, which made up for the 50 Ohm source in series with a 10 kOhm Rin. With the 5 kOhm network the loss is 1 %, so the outputs reached only about +-0.995 V. The sources now swing 1.01 times the output, and the acquire testbench's settled levels read +0.9997 and -1.0002 V at tt. The output common-mode error at tt moved from 0.99 to 1.00 mV.
 
 ## Comparator testbench blind to hysteresis
 
