@@ -95,7 +95,7 @@ RANGE_load_idle      := loop cmloop settle --at cload_idle=0,0.1p
 RANGE_vcm            := transfer trimspan --at vcm_v=0.75,0.8,1.0,1.05
 RANGE_vcm_trim       := trimspan --at vcm_v=0.7
 RANGE_vcm_low        := cmerror --at vcm_low=0.75 --at vcm_high=0.9
-RANGE_vcm_high       := cmerror --at vcm_low=0.9 --at vcm_high=1.0,1.05,1.1
+RANGE_vcm_high       := cmerror --at vcm_low=0.9 --at vcm_high=0.975,1.0,1.05
 RANGE_vcm_function   := function --at vcm_v=0.75,1.0
 RANGE_clock          := comparator --at tclk=588n,500n
 RANGE_clock_slow     := comparator --at tclk=4u

@@ -80,9 +80,9 @@ These figures come from the run `signoff run signoff/adc_driver.toml` in the las
 | power with the feedback network, idle after trim | at most 2.4 mW | 1.73 mW | tt | extracted stage 1 | met |
 | settled output error after power-up and trim, nominal devices | at most 1 mV | 0.23 to 0.28 mV | ff_hot | extracted stage 1 | met |
 | settled output error after power-up and trim, 20 samples a corner (the project's own row) | at most 1 mV | 0.01 to 0.78 mV | ss_cold | extracted stage 1 | met |
-| output common-mode error, -1 V to +1 V differential output, vcm 0.85 to 0.95 V, nominal devices (the project's own row) | at most 10 mV | 0.54 to 2.92 mV | ss_hot | extracted stage 1 | met |
-| output common-mode error at rest and at +-1 V differential output, vcm 0.9 V, 20 samples a corner (the project's own row) | at most 10 mV | 0.54 to 5.87 mV | ss_hot | extracted stage 1 | met |
-| differential output within 0.24 mV of its final value after a 2 pF capacitor reset to 0 V is switched onto each output, +1 V and -1 V (the project's own row) | at most 250 ns | 57.9 to 81.9 ns | ff_hot | extracted stage 1 | met |
+| output common-mode error, -1 V to +1 V differential output, vcm 0.85 to 0.95 V, nominal devices (the project's own row) | at most 10 mV | 0.54 to 3.07 mV | ss_hot | extracted stage 1 | met |
+| output common-mode error at rest and at +-1 V differential output, vcm 0.9 V, 20 samples a corner (the project's own row) | at most 10 mV | 0.54 to 5.91 mV | ss_hot | extracted stage 1 | met |
+| differential output within 0.24 mV of its final value after a 2 pF capacitor reset to 0 V is switched onto each output, +1 V and -1 V (the project's own row) | at most 250 ns | 58.0 to 81.9 ns | ff_hot | extracted stage 1 | met |
 | lowest output common mode during that acquisition | reported | 0.39 to 0.48 V | | extracted stage 1 | |
 | output common mode off vcm after a 50 us supply ramp (the project's own row) | at most 10 mV | 0.46 to 0.82 mV | ss_hot | extracted stage 1 | met |
 | peak-to-peak differential output after a 50 us supply ramp (the project's own row) | at most 0.5 mV | 0 mV | | extracted stage 1 | met |
@@ -139,7 +139,7 @@ make crossings  # each block's shortest testbench at the crossing corners, outsi
 
 `make test` is what CI runs (`.ci/run`). The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The last clean-clone run of `.ci/run` on this revision (8 cores, empty HOME, under `/usr/bin/time`) took 26.3 minutes and 178.3 core-minutes of CPU (175.1 user, 3.2 system). A run of `make test` in a working tree of the same revision took 24.9 minutes and 166.3 core-minutes, and earlier clean-clone runs moved by about 10 % from run to run. Most of it is the 105 runs of the function testbench, about 55 s of CPU each with the drawn first stage extracted. The feedback arrays are nine wide units a resistor, because a first array of 36 small units a resistor made each function run 39 % slower. A trim decision takes 5 clk cycles, so the function testbench's transient is 59 us, but most of its time goes into the clock and control edges rather than the quiet time between them. The testbenches that came with the mismatch rows add about 15 core-minutes for the 100 runs of cmoffset (885 s of ngspice over one sign-off run's 100 samples), about 5 for acquire (50 to 65 s a run) and about 3 for powerup (25 to 45 s a run), from single runs at tt. From single runs of the older benches, the model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about 90 minutes, and about 20 core-minutes of the 200 are left for the extraction of the signal path.
+The last clean-clone run of `.ci/run` on this revision (8 cores, empty HOME, under `/usr/bin/time`) took 28.1 minutes and 172.7 core-minutes of CPU (169.5 user, 3.2 system), and earlier clean-clone runs moved by about 10 % from run to run. Most of it is the 105 runs of the function testbench, about 55 s of CPU each with the drawn first stage extracted. The feedback arrays are nine wide units a resistor, because a first array of 36 small units a resistor made each function run 39 % slower. A trim decision takes 5 clk cycles, so the function testbench's transient is 59 us, but most of its time goes into the clock and control edges rather than the quiet time between them. From single runs at tt, the 100 runs of cmoffset add about 15 core-minutes (about 9 s of ngspice each), acquire about 5 (50 to 65 s a run) and powerup about 3 (25 to 45 s a run). The thd testbench runs once, at ss_cold, for about 2.1 core-minutes (125 s), most of it the model's fit, and the split of the integrated noise adds about 6 s to each outnoise run. The model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about 90 minutes, and about 27 core-minutes of the 200 are left for the extraction of the signal path.
 
 Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain with the gain-bandwidth read from the slope, settling, trim span, input noise, integrated output noise, decision noise referred to the input, referred noise of a block, start-up time, output common-mode error, the trim search step, the box drift and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure. The scripts that compute figures outside ngspice have their own known-answer tests, all run by `make test`: `tests/run_model_tests.py` (the model's fit and figures), `tests/run_logic_counts.sh` (the controller bench's counts), `tests/run_flow_figures.sh` (the flow's slack and violations), `tests/run_bench_table.py` (the tables behind the plots) and `tests/run_trim_yield.py` (the trim yield of `benches/datasheet/trim_yield.py`).
 

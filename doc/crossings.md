@@ -11,7 +11,7 @@ The five sign-off corners pair slow devices with high resistors and capacitors a
 
 ## Crossing runs
 
-All figures below come from `make crossings`, which runs `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0` for each testbench and corner and keeps the logs in build/crossings/ (for this record the same commands ran eight at a time). Stage 1 and its trim DAC are the extracted layout, every other block is the schematic. They were run on the revision with the reworked DDA, the arrayed feedback network with Cf at 1.6 pF, and the acquisition and slow power-up testbenches. Every run ended without an error, and no block stopped working or missed a row of the specification. The project's output_noise row misses at every crossing, as it does at the sign-off corners, so `make crossings` ends with a non-zero exit.
+All figures below come from `make crossings`, which runs `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0` for each testbench and corner and keeps the logs in build/crossings/ (for this record the same commands ran eight at a time). Stage 1 and its trim DAC are the extracted layout, every other block is the schematic. They were run on the revision with the reworked DDA, the arrayed feedback network with Cf at 1.6 pF, and the acquisition and slow power-up testbenches. The cmerror, acquire, outnoise and decision rows were run again at the three crossing corners once the sources of cmerror and acquire swung 1.01 times the output and the decision noise counted the comparator's share twice, and their ss_cold column is the sign-off run's. Every run ended without an error, and no block stopped working or missed a row of the specification. The project's output_noise row misses at every crossing, as it does at the sign-off corners, so `make crossings` ends with a non-zero exit.
 
 | Testbench | Figure | Limit | ss_cold | ff_low_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
@@ -21,15 +21,16 @@ All figures below come from `make crossings`, which runs `signoff sim benches/cr
 | loop | pm_deg, 2 pF and 0.3 pF | at least 55 | 70.6 to 77.1 | 57.3 to 65.1 | 60.7 to 69.1 | 66.1 to 72.3 |
 | cmloop | pm_deg, three loops and two loads | at least 45 | 85.3 to 112.0 | 88.2 to 115.7 | 84.1 to 115.6 | 88.0 to 112.4 |
 | cmloop | loop_gain_db, three loops | | 41.2 to 74.0 | 31.6 to 67.6 | 41.2 to 70.2 | 35.5 to 71.6 |
-| cmerror | error_mv | at most 10 | 1.25 | 4.00 | 1.09 | 0.97 |
-| acquire | t_ns | at most 250 | 76.7 | 184.5 | 60.8 | 59.4 |
+| cmerror | error_mv | at most 10 | 1.28 | 4.16 | 1.11 | 1.00 |
+| acquire | t_ns | at most 250 | 76.9 | 187.6 | 60.9 | 59.4 |
 | acquire | cm_min_v | | 0.48 | 0.45 | 0.48 | 0.42 |
 | powerup | cm_error_mv | at most 10 | 0.72 | 0.44 | 0.47 | 0.88 |
 | powerup | swing_mv | at most 0.5 | 0 | 0 | 0 | 0 |
 | noise | amp_nv | at most 18 | 10.80 | 14.97 | 10.67 | 15.18 |
 | noise | closed_loop_nv | | 27.3 | 35.2 | 25.8 | 37.2 |
 | outnoise | total_uv | at most 141 | 201.7 | 279.5 | 221.9 | 251.4 |
-| decision | noise_uv | at most 55 | 22.8 | 27.1 | 27.3 | 21.6 |
+| outnoise | stage1_uv, the largest share | | 109.5 | 167.5 | 130.2 | 139.4 |
+| decision | noise_uv, comparator's share counted twice | at most 55 | 29.1 | 32.1 | 35.1 | 25.1 |
 | trimspan | span_mv | at least 6 | 6.92 | 7.43 | 6.90 | 7.56 |
 | dac_startup | startup_us | at most 12 | 9.15 | 9.75 | 9.15 | 9.55 |
 | comparator | errors | 0 | 0 | 0 | 0 | 0 |
@@ -39,7 +40,7 @@ All figures below come from `make crossings`, which runs `signoff sim benches/cr
 | function | offset_uv | at most 250 | 109.8 | 117.9 | 109.5 | 119.9 |
 | function | power_mw | | 1.58 | 1.65 | 1.55 | 1.89 |
 
-The gain-bandwidth is lowest at ff_rc_high (20.7 MHz), where the high capacitor corner meets a hot pair, and the differential margin at ff_low_hot (57.3 deg). Both stay within their rows. The acquisition is slowest at ff_low_hot (184.5 ns against 250 ns, fast devices at the low supply), where the nominal common-mode error is also largest (4.0 mV). That corner has not been looked into further, and it keeps 65 ns of margin.
+The gain-bandwidth is lowest at ff_rc_high (20.7 MHz), where the high capacitor corner meets a hot pair, and the differential margin at ff_low_hot (57.3 deg). Both stay within their rows. The acquisition is slowest at ff_low_hot (187.6 ns against 250 ns, fast devices at the low supply), where the nominal common-mode error is also largest (4.2 mV). That corner has not been looked into further, and it keeps 62 ns of margin.
 
 The trim_dac block testbench first ran with a stale copy of the input pair (128/1 um) for its gm reference, which read a span of 6.15 mV at ss_cold. Its pair was brought to the drawn 160/2 um before the first crossing record.
 

@@ -87,14 +87,14 @@ Each line of this table was bracketed by `make range` (outside CI) at the five s
 | output swing and differential input, gain -1 | +-1.4 V differential | settled error 0.78 mV against 1 mV at ss_hot | 188 mV at +-1.6 V, ss_hot | swing (closed-loop dc transfer against -R/(R + 50 Ohm) vin) |
 | output swing within half an LSB of a straight line | +-1.2 V differential | end-point nonlinearity 0.009 mV at ss_hot | 0.375 mV at +-1.4 V, ss_hot | swing |
 | source common mode | 0.5 to 0.85 V | DC gain 90.5 dB at 0.5 V, ff_hot; settled error at most 0.35 mV | DC gain 89.2 dB at 0.45 V, ff_hot; at 0.9 V stage 1 leaves its range at ss_cold (15.7 mV of error) | input_cm, input_cm_gain, input_cm_edge |
-| vcm | 0.75 to 1.0 V | output common-mode error 9.58 mV against 10 mV at 1.0 V, ss_hot; trim span 6.006 mV against 6 mV at 0.75 V, ss_cold; a trim at both ends ends on code 32 with at most 129 uV of offset and 0.30 mV of error | common-mode error 30.3 mV at 1.05 V, ss_hot; trim span 5.67 mV at 0.7 V, ss_cold | vcm, vcm_trim, vcm_low, vcm_high, vcm_function |
+| vcm | 0.75 to 0.975 V | output common-mode error 5.41 mV against 10 mV at 0.975 V, ss_hot, and 1.40 mV at 0.75 V; trim span 6.006 mV against 6 mV at 0.75 V, ss_cold; a trim at 0.75 and at 1.0 V ends on code 32 with at most 129 uV of offset and 0.30 mV of error | common-mode error 10.19 mV at 1.0 V, ss_hot; trim span 5.67 mV at 0.7 V, ss_cold | vcm, vcm_trim, vcm_low, vcm_high, vcm_function |
 | load on each output | 0 to 2.5 pF | differential phase margin 55.3 deg at 2.5 pF, ff_hot; settling 114.5 ns with no load, ss_hot; common-mode margins at least 85 deg from 0 to 4 pF | phase margin 53.4 deg at 3 pF, ff_hot | load, load_edge, load_idle |
 | acquisition | a 2 pF capacitor reset to 0 V switched onto each output through the SAR's transmission gate, at +-1 V differential | | | acquire testbench |
 | supply ramp | 2 us to 50 us from 0 V, vcm ramped with vdd | | | function and powerup testbenches |
 | trim clock | 250 kHz to 1.4 MHz | whole circuit at 1.4 MHz: code 32, offset at most 118 uV, error at most 0.28 mV; comparator alone right at every corner up to 1.7 MHz and down to 250 kHz | comparator: 1 of 10 decisions wrong at 2.0 MHz, ss_hot | clock, clock_slow, clock_function |
 | ibias | 9 to 12 uA | gain-bandwidth 20.2 MHz at 9 uA, ss_hot; power 2.09 mW at 12 uA, tt; phase margin at least 57.1 deg and DC gain at least 92.05 dB at 12 uA | gain-bandwidth 18.6 MHz at 8 uA, ss_hot; power 2.63 mW at tt and DC gain 89.0 dB at ff_hot at 15 uA | ibias, ibias_low, ibias_high, ibias_function |
 
-Some lines were run at fewer points than the others. At 9 uA of ibias only the open-loop testbench ran, and the settling, trim span, function error and the loops were run at 8 and 12 uA, where they pass (settling at most 132 ns, trim span at least 6.80 mV, error at most 0.29 mV). The common-mode loops were not run at 9 or 15 uA. Every trim in these runs used nominal devices and ended on code 32, and no trim over mismatch was run at the ends of a range. The whole-circuit testbench's measurement windows are fixed in time, so it runs only at 1 MHz and above, and the low end of the trim clock rests on the comparator testbench alone. At 250 kHz that testbench decides right at every corner, but at ff_cold and ff_hot its latch-delay reading is void because the output moves before the strobe in at least one decision, and this was not looked into. A slower clock was not tried in the set, and a hand run at 100 kHz stopped on a time step too small at 410 us. The vcm range has only 0.4 mV of margin on the output common-mode row at 1.0 V and 6 uV on the trim span at 0.75 V.
+Some lines were run at fewer points than the others. At 9 uA of ibias only the open-loop testbench ran, and the settling, trim span, function error and the loops were run at 8 and 12 uA, where they pass (settling at most 132 ns, trim span at least 6.80 mV, error at most 0.29 mV). The common-mode loops were not run at 9 or 15 uA. Every trim in these runs used nominal devices and ended on code 32, and no trim over mismatch was run at the ends of a range. The whole-circuit testbench's measurement windows are fixed in time, so it runs only at 1 MHz and above, and the low end of the trim clock rests on the comparator testbench alone. At 250 kHz that testbench decides right at every corner, but at ff_cold and ff_hot its latch-delay reading is void because the output moves before the strobe in at least one decision, and this was not looked into. A slower clock was not tried in the set, and a hand run at 100 kHz stopped on a time step too small at 410 us. At 0.75 V of vcm the trim span has only 6 uV of margin.
 
 ## Electrical characteristics
 
@@ -110,7 +110,7 @@ Every figure comes from the run `signoff run signoff/adc_driver.toml` on this re
 | Phase margin, differential loop | 2 pF and 0.3 pF loads | 57.3 | 63.5 | 77.1 | deg | extracted |
 | Phase margin, common-mode loops | stage 1, stage 2 and output loops, 2 pF and 0.3 pF | 85.3 | 85.6 | 115.6 | deg | extracted |
 | Settling to 0.1 % | 1 V differential output step, 2 pF and 0.3 pF | 59.5 | 88.8 | 113.1 | ns | extracted |
-| Acquisition settling to 0.24 mV | 2 pF reset to 0 V switched onto each output, +-1 V differential | 57.9 | 57.9 | 81.9 | ns | extracted |
+| Acquisition settling to 0.24 mV | 2 pF reset to 0 V switched onto each output, +-1 V differential | 58.0 | 58.0 | 81.9 | ns | extracted |
 | Output common mode during acquisition | lowest, same condition | 0.39 | 0.44 | 0.48 | V | extracted |
 | Input noise density, amplifier | 100 kHz, trim at mid-code | 10.8 | 13.1 | 14.9 | nV/rtHz | extracted |
 | Output noise density, closed loop | 100 kHz, resistors included | 26.9 | 31.9 | 36.1 | nV/rtHz | extracted |
@@ -125,8 +125,8 @@ Every figure comes from the run `signoff run signoff/adc_driver.toml` on this re
 | Trim step (LSB) | referred to the input, span over 31.5 codes | 220 | 232 | 237 | uV | extracted |
 | Settled output error after power-up and trim | nominal devices | 0.23 | 0.25 | 0.28 | mV | extracted |
 | Settled output error after power-up and trim | 20 mismatch samples a corner, largest | | 0.68 | 0.78 | mV | extracted |
-| Output common-mode error | -1 V to +1 V differential output, vcm 0.85 to 0.95 V, nominal devices | 0.54 | 0.99 | 2.92 | mV | extracted |
-| Output common-mode error | at rest and at +-1 V differential output, vcm 0.9 V, 20 mismatch samples a corner, largest | | 4.75 | 5.87 | mV | extracted |
+| Output common-mode error | -1 V to +1 V differential output, vcm 0.85 to 0.95 V, nominal devices | 0.54 | 1.00 | 3.07 | mV | extracted |
+| Output common-mode error | at rest and at +-1 V differential output, vcm 0.9 V, 20 mismatch samples a corner, largest | | 4.77 | 5.91 | mV | extracted |
 | Output common mode after a 50 us supply ramp | off vcm, inputs at 0.6 V | 0.46 | 0.65 | 0.82 | mV | extracted |
 | Trim DAC start-up | to 1 % after a 2 us supply ramp | 8.4 | 9.5 | 10.5 | us | DAC schematic |
 | Power | idle after trim, feedback network included, tt only | | 1.73 | | mW | extracted |
@@ -244,4 +244,4 @@ The integrated output noise misses the project's row of 141 uV rms at every corn
 
 The driver is two views, the analog subcircuit and the routed controller, and not yet a hard macro. Only stage 1 and its trim DAC are drawn, and every other block is simulated from its schematic with estimated wire loads.
 
-The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.87 mV against 10 mV and 0.78 mV against 1 mV at worst. During a slow supply ramp at ss_cold the outputs can swing about +-1 V differential while vdd passes from about 1.25 to 1.48 V, below the operating range, and they settle before vdd reaches 1.71 V (design notes, "Differential burst during a slow supply ramp"). Chopped operation is not part of this design.
+The output common mode over mismatch and the gain error over mismatch, which missed in the previous revision, are now rows of the sign-off run over 20 samples at every corner, with 5.91 mV against 10 mV and 0.78 mV against 1 mV at worst. During a slow supply ramp at ss_cold the outputs can swing about +-1 V differential while vdd passes from about 1.25 to 1.48 V, below the operating range, and they settle before vdd reaches 1.71 V (design notes, "Differential burst during a slow supply ramp"). Chopped operation is not part of this design.
