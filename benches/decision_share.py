@@ -3,24 +3,13 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from noise_split import SplitError, device_path, leaves, read_raw  # noqa: E402
+from noise_split import SplitError, device_path, leaves, read_figure, read_raw  # noqa: E402
 
 COMPARATOR = "xdut.xcmp."
-
-
-def read_once(path):
-    try:
-        found = re.findall(r"^once_uv = (\S+)", Path(path).read_text(errors="replace"), re.MULTILINE)
-    except OSError as error:
-        raise SplitError(f"cannot read {path}: {error.strerror}")
-    if len(found) != 1:
-        raise SplitError(f"{path} holds {len(found)} once_uv lines, not one")
-    return float(found[0])
 
 
 def comparator_fraction(path):
@@ -54,7 +43,7 @@ def main():
         print("Error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        once = read_once(directory / "run.log")
+        once = read_figure(directory / "run.log", "once_uv")
         fraction = comparator_fraction(directory / "decision.raw")
     except SplitError as error:
         print(f"Error: {error}")

@@ -100,14 +100,14 @@ def read_loop(path):
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
-def read_total(path):
-    """The deck's own integrated figure, total_uv, from its log."""
+def read_figure(path, name):
+    """One figure that the deck printed once as "name = value" in its log."""
     try:
-        found = re.findall(r"^total_uv = (\S+)", Path(path).read_text(errors="replace"), re.MULTILINE)
+        found = re.findall(rf"^{name} = (\S+)", Path(path).read_text(errors="replace"), re.MULTILINE)
     except OSError as error:
         raise SplitError(f"cannot read {path}: {error.strerror}")
     if len(found) != 1:
-        raise SplitError(f"{path} holds {len(found)} total_uv lines, not one")
+        raise SplitError(f"{path} holds {len(found)} {name} lines, not one")
     return float(found[0])
 
 
@@ -217,7 +217,7 @@ def split(directory):
         raise SplitError(f"the loop crosses over at {edge_crossover:.3g} Hz, below the 1 MHz edge")
     edges = (frequency[0], LOW_EDGE, edge_crossover, edge_pole_pair, frequency[-1])
 
-    deck_total = read_total(directory / "run.log")
+    deck_total = read_figure(directory / "run.log", "total_uv")
     whole = 1e6 * math.sqrt(band_power(frequency, total_power, frequency[0], frequency[-1]))
     if abs(whole - deck_total) > 0.01 * deck_total:
         raise SplitError(f"the spectrum integrates to {whole:.2f} uV, the deck to {deck_total:.2f} uV")

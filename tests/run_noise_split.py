@@ -41,6 +41,15 @@ def run(directory, script=SCRIPT):
     return result.returncode, figures, result.stdout
 
 
+def run_deck(deck, directory):
+    """ngspice on a copy of a case deck in its own folder, its output in run.log as signoff keeps it."""
+    directory.mkdir()
+    shutil.copy(deck, directory / "deck.sp")
+    with open(directory / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    return directory, result.returncode == 0
+
+
 def close(value, expected, tolerance):
     return value is not None and abs(value - expected) <= tolerance * abs(expected)
 
@@ -144,12 +153,8 @@ with tempfile.TemporaryDirectory() as scratch:
                   f"{figures.get(band + '_uv')} against {density * expected:.2f}")
 
     # the circuit deck: kT/C of 1 pF on 1 kOhm, half the power from the source resistor
-    directory = scratch / "deck"
-    directory.mkdir()
-    shutil.copy(DECK, directory / "deck.sp")
-    with open(directory / "run.log", "w") as log:
-        ngspice = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    check("deck: ngspice runs", ngspice.returncode == 0)
+    directory, ran = run_deck(DECK, scratch / "deck")
+    check("deck: ngspice runs", ran)
     write_loop(directory / "loop.dat", three_pole_loop)
     status, figures, output = run(directory)
     check("deck: exit 0", status == 0, output[-300:])
@@ -207,12 +212,8 @@ with tempfile.TemporaryDirectory() as scratch:
     void("shares short of the total", lost_share, "miss the total")
 
     # comparator share: a quarter of the latch noise's power, counted a second time
-    directory = scratch / "share"
-    directory.mkdir()
-    shutil.copy(SHARE_DECK, directory / "deck.sp")
-    with open(directory / "run.log", "w") as log:
-        ngspice = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    check("share deck: ngspice runs", ngspice.returncode == 0)
+    directory, ran = run_deck(SHARE_DECK, scratch / "share")
+    check("share deck: ngspice runs", ran)
     once = None
     for line in (directory / "run.log").read_text().splitlines():
         if line.startswith("once_uv = "):
