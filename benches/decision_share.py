@@ -2,12 +2,11 @@
 """Decision noise with the comparator's own share counted at sample and again at strobe."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from noise_split import SplitError, device_path, leaves, read_figure, read_raw  # noqa: E402
+from noise_split import SplitError, device_path, leaves, read_figure, read_raw, run_folder  # noqa: E402
 
 COMPARATOR = "xdut.xcmp."
 
@@ -38,11 +37,8 @@ def read_integrated(path):
 
 
 def main():
-    directory = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(directory):
-        print("Error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
     try:
+        directory = run_folder()
         once = read_figure(directory / "run.log", "once_uv")
         fraction = comparator_fraction(directory / "decision.raw")
     except SplitError as error:

@@ -231,12 +231,17 @@ def split(directory):
     return edge_crossover, edge_pole_pair, bands, table
 
 
+def run_folder():
+    """The run folder: the first argument, or the one that signoff names in SIGNOFF_DIR."""
+    given = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not given:
+        raise SplitError("no run folder given and SIGNOFF_DIR is not set")
+    return Path(given)
+
+
 def main():
-    directory = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(directory):
-        print("Error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
     try:
+        directory = run_folder()
         edge_crossover, edge_pole_pair, bands, table = split(directory)
     except SplitError as error:
         print(f"Error: {error}")

@@ -2,6 +2,7 @@
 """Known-answer runs of the noise split behind the outnoise testbench, and of the decision noise's comparator share."""
 
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -244,6 +245,14 @@ with tempfile.TemporaryDirectory() as scratch:
         raw.write_bytes(raw.read_bytes().replace(b"xdut.xcmp.", b"xdut.xcmq."))
 
     share_void("no comparator in the run", no_comparator, "no share")
+
+# no run folder at all
+for script in (SCRIPT, SHARE):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, env=environment,
+                            cwd=ROOT / "tests/cases")
+    check(f"{script.name} with no run folder: fails", result.returncode != 0 and "SIGNOFF_DIR" in result.stdout,
+          result.stdout[-200:])
 
 print(f"noise split cases: {checks} checks, {misses} misses")
 sys.exit(1 if misses else 0)
