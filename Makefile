@@ -80,12 +80,17 @@ crossings: netlists logic-build layout
 
 # operating ranges, each bracketed at the sign-off corners with nominal devices, outside CI
 # Each run is one signoff sim with its own log in build/range. A row that misses outside its range
-# is the point of the run, so only a run that breaks fails the target.
+# is the point of the run, so only a run that breaks fails the target. A run with RANGE_CORNERS_name
+# runs at those corners only: the low-supply runs move fast and typical devices to 1.71 V, where
+# the ss corners already are.
 RANGE_CONFIG  := benches/range/range.toml
 RANGE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-RANGE_RUNS    := swing input_cm input_cm_gain input_cm_edge load load_edge load_idle vcm vcm_trim vcm_low vcm_high vcm_function \
+RANGE_RUNS    := swing swing_low_supply input_cm input_cm_gain input_cm_edge load load_edge load_idle \
+                 vcm vcm_gain vcm_low_supply vcm_trim vcm_low vcm_high vcm_function \
                  clock clock_slow clock_function ibias ibias_low ibias_high ibias_function
 RANGE_swing          := transfer --at swing=1.2,1.4,1.6
+RANGE_swing_low_supply := transfer --at swing=1.2,1.4 --at vdd=1.71
+RANGE_CORNERS_swing_low_supply := tt,ff_cold,ff_hot
 RANGE_input_cm       := transfer openloop --at vin_cm=0.3,0.45,0.75,0.9
 RANGE_input_cm_gain  := openloop --at vin_cm=0.5,0.55,0.8,0.85
 RANGE_input_cm_edge  := transfer --at vin_cm=0.5,0.85
@@ -93,6 +98,9 @@ RANGE_load           := loop cmloop settle --at cload=3p,4p
 RANGE_load_edge      := loop --at cload=2.2p,2.5p
 RANGE_load_idle      := loop cmloop settle --at cload_idle=0,0.1p
 RANGE_vcm            := transfer trimspan --at vcm_v=0.75,0.8,1.0,1.05
+RANGE_vcm_gain       := openloop --at vcm_v=0.75,0.8
+RANGE_vcm_low_supply := openloop --at vcm_v=0.75,0.8 --at vdd=1.71
+RANGE_CORNERS_vcm_low_supply := tt,ff_cold,ff_hot
 RANGE_vcm_trim       := trimspan --at vcm_v=0.7
 RANGE_vcm_low        := cmerror --at vcm_low=0.75 --at vcm_high=0.9
 RANGE_vcm_high       := cmerror --at vcm_low=0.9 --at vcm_high=0.975,1.0,1.05
@@ -117,7 +125,7 @@ build/range/%.log:
 	@mkdir -p $(@D)
 	@echo "== range $*: $(RANGE_$*)"
 	@/usr/bin/time -f "cpu %U s user, %S s system, %e s wall" signoff sim $(RANGE_CONFIG) $(RANGE_$*) \
-	  --corner $(RANGE_CORNERS) --samples 0 -j 2 --out build/signoff/range.$* > $@ 2>&1; \
+	  --corner $(or $(RANGE_CORNERS_$*),$(RANGE_CORNERS)) --samples 0 -j 2 --out build/signoff/range.$* > $@ 2>&1; \
 	  grep -E "^[a-z]+ [a-z_0-9]+ .*: |^cpu " $@
 
 # datasheet plots into doc/plots, outside CI, needs matplotlib and numpy

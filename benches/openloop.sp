@@ -6,10 +6,11 @@ adc_driver open-loop gain and unity-gain bandwidth, feedback network as load
 * operating conditions, moved by signoff sim --at
 .param ibias_a=10u
 .param vin_cm=0.6
+.param vcm_v=0.9
 
 * supplies and references
 vdd vdd 0 {vdd}
-vcm vcm 0 0.9
+vcm vcm 0 {vcm_v}
 ibias 0 ibias {ibias_a}
 
 * sources, 0.6 V through 50 Ohm

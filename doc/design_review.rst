@@ -343,6 +343,12 @@ names the test or run that now covers it.
      - The comment gives 120 uA in each sink, the drivers' 150 uA less about 30 uA through the 5 kOhm network,
        as the operating point at tt reads.
      - none beyond reading.
+   * - O1
+     - A swing of +-1.4 V settled 8.19 mV off at ff, 1.71 V, 85 C, and vcm 0.75 V gave 89.92 dB gain at
+       ff_hot.
+     - medium
+     - Swing +-1.2 V, vcm from 0.8 V.
+     - make range (swing_low_supply, vcm_gain, vcm_low_supply)
 
 These rows are open, because they belong to the drawing of the signal path and to the macro after it:
 

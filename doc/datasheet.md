@@ -84,17 +84,19 @@ Each line of this table was bracketed by `make range` (outside CI) at the five s
 |---|---|---|---|---|
 | supply vdd | 1.71 to 1.89 V | | | every testbench at the five corners |
 | temperature | -40 to 85 C | | | every testbench at the five corners |
-| output swing and differential input, gain -1 | +-1.4 V differential | settled error 0.78 mV against 1 mV at ss_hot | 188 mV at +-1.6 V, ss_hot | swing (closed-loop dc transfer against -R/(R + 50 Ohm) vin) |
-| output swing within half an LSB of a straight line | +-1.2 V differential | end-point nonlinearity 0.009 mV at ss_hot | 0.375 mV at +-1.4 V, ss_hot | swing |
+| output swing and differential input, gain -1 | +-1.2 V differential | settled error 0.39 mV against 1 mV at ff, 1.71 V, 85 C (0.35 mV at ff_hot) | 8.19 mV at +-1.4 V at ff, 1.71 V, 85 C, where the five corners stay within 0.78 mV (ss_hot); 188 mV at +-1.6 V, ss_hot | swing, swing_low_supply (closed-loop dc transfer against -R/(R + 50 Ohm) vin) |
+| output swing within half an LSB of a straight line | +-1.2 V differential | end-point nonlinearity 0.029 mV at ff, 1.71 V, 85 C (0.009 mV at ss_hot) | 6.22 mV at +-1.4 V at ff, 1.71 V, 85 C, and 0.375 mV at +-1.4 V, ss_hot | swing, swing_low_supply |
 | source common mode | 0.5 to 0.85 V | DC gain 90.5 dB at 0.5 V, ff_hot; settled error at most 0.35 mV | DC gain 89.2 dB at 0.45 V, ff_hot; at 0.9 V stage 1 leaves its range at ss_cold (15.7 mV of error) | input_cm, input_cm_gain, input_cm_edge |
-| vcm | 0.75 to 0.975 V | output common-mode error 5.41 mV against 10 mV at 0.975 V, ss_hot, and 1.40 mV at 0.75 V; trim span 6.006 mV against 6 mV at 0.75 V, ss_cold; a trim at 0.75 and at 1.0 V ends on code 32 with at most 129 uV of offset and 0.30 mV of error | common-mode error 10.19 mV at 1.0 V, ss_hot; trim span 5.67 mV at 0.7 V, ss_cold | vcm, vcm_trim, vcm_low, vcm_high, vcm_function |
+| vcm | 0.8 to 0.975 V | DC gain 90.93 dB against 90 dB at 0.8 V, ff_hot, and 90.72 dB at ff, 1.71 V, 85 C; output common-mode error 5.41 mV against 10 mV at 0.975 V, ss_hot; trim span 6.33 mV against 6 mV at 0.8 V, ss_cold | DC gain 89.92 dB at 0.75 V, ff_hot, and 89.70 dB at ff, 1.71 V, 85 C; common-mode error 10.19 mV at 1.0 V, ss_hot | vcm, vcm_gain, vcm_low_supply, vcm_trim, vcm_low, vcm_high, vcm_function |
 | load on each output | 0 to 2.5 pF | differential phase margin 55.3 deg at 2.5 pF, ff_hot; settling 114.5 ns with no load, ss_hot; common-mode margins at least 85 deg from 0 to 4 pF | phase margin 53.4 deg at 3 pF, ff_hot | load, load_edge, load_idle |
 | acquisition | a 2 pF capacitor reset to 0 V switched onto each output through the SAR's transmission gate, at +-1 V differential | | | acquire testbench |
 | supply ramp | 2 us to 50 us from 0 V, vcm ramped with vdd | | | function and powerup testbenches |
 | trim clock | 250 kHz to 1.4 MHz | whole circuit at 1.4 MHz: code 32, offset at most 118 uV, error at most 0.28 mV; comparator alone right at every corner up to 1.7 MHz and down to 250 kHz | comparator: 1 of 10 decisions wrong at 2.0 MHz, ss_hot | clock, clock_slow, clock_function |
 | ibias | 9 to 12 uA | gain-bandwidth 20.2 MHz at 9 uA, ss_hot; power 2.09 mW at 12 uA, tt; phase margin at least 57.1 deg and DC gain at least 92.05 dB at 12 uA | gain-bandwidth 18.6 MHz at 8 uA, ss_hot; power 2.63 mW at tt and DC gain 89.0 dB at ff_hot at 15 uA | ibias, ibias_low, ibias_high, ibias_function |
 
-Some lines were run at fewer points than the others. At 9 uA of ibias only the open-loop testbench ran, and the settling, trim span, function error and the loops were run at 8 and 12 uA, where they pass (settling at most 132 ns, trim span at least 6.80 mV, error at most 0.29 mV). The common-mode loops were not run at 9 or 15 uA. Every trim in these runs used nominal devices and ended on code 32, and no trim over mismatch was run at the ends of a range. The whole-circuit testbench's measurement windows are fixed in time, so it runs only at 1 MHz and above, and the low end of the trim clock rests on the comparator testbench alone. At 250 kHz that testbench decides right at every corner, but at ff_cold and ff_hot its latch-delay reading is void because the output moves before the strobe in at least one decision, and this was not looked into. A slower clock was not tried in the set, and a hand run at 100 kHz stopped on a time step too small at 410 us. At 0.75 V of vcm the trim span has only 6 uV of margin.
+Fast devices on the low supply and hot leave the output stage the least headroom and the amplifier the least gain, so the swing and the DC gain at the low end of vcm were also run at 1.71 V on tt, ff_cold and ff_hot (swing_low_supply and vcm_low_supply), beside the ss corners, which sit at 1.71 V already. Their ff_hot run at 1.71 V is the ff_low_hot crossing of the crossings record, where the other testbenches ran only with every condition nominal. No other line of this table was run at ff and 1.71 V. The common-mode error and the trim were run at 0.75 V, below the vcm range, and not at its low end. At 0.75 V the common-mode error is at most 1.40 mV, and a trim at 0.75 V and at 1.0 V ends on code 32 with at most 129 uV of offset and 0.30 mV of error.
+
+Some lines were run at fewer points than the others. At 9 uA of ibias only the open-loop testbench ran, and the settling, trim span, function error and the loops were run at 8 and 12 uA, where they pass (settling at most 132 ns, trim span at least 6.80 mV, error at most 0.29 mV). The common-mode loops were not run at 9 or 15 uA. Every trim in these runs used nominal devices and ended on code 32, and no trim over mismatch was run at the ends of a range. The whole-circuit testbench's measurement windows are fixed in time, so it runs only at 1 MHz and above, and the low end of the trim clock rests on the comparator testbench alone. At 250 kHz that testbench decides right at every corner, but at ff_cold and ff_hot its latch-delay reading is void because the output moves before the strobe in at least one decision, and this was not looked into. A slower clock was not tried in the set, and a hand run at 100 kHz stopped on a time step too small at 410 us. At 0.8 V, the low end of the vcm range, the trim span keeps 0.33 mV of margin at ss_cold. It would keep 6 uV at 0.75 V (6.006 mV) and misses at 0.7 V (5.67 mV).
 
 ## Electrical characteristics
 
