@@ -139,7 +139,7 @@ make crossings  # each block's shortest testbench at the crossing corners, outsi
 
 `make test` is what CI runs (`.ci/run`). The last line of each `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The last clean-clone run of `.ci/run` on this revision (8 cores, empty HOME, under `/usr/bin/time`) took 26.6 minutes and 163.2 core-minutes of CPU (160.0 user, 3.1 system). Two clean-clone runs of earlier revisions with the same testbenches took 25.8 and 28.1 minutes and 161.2 and 172.7 core-minutes, so clean-clone runs move by about 10 % from run to run. Most of it is the 105 runs of the function testbench, about 55 s of CPU each with the drawn first stage extracted. The feedback arrays are nine wide units a resistor, because a first array of 36 small units a resistor made each function run 39 % slower. A trim decision takes 5 clk cycles, so the function testbench's transient is 59 us, but most of its time goes into the clock and control edges rather than the quiet time between them. From single runs at tt, the 100 runs of cmoffset add about 15 core-minutes (about 9 s of ngspice each), acquire about 5 (50 to 65 s a run) and powerup about 3 (25 to 45 s a run). The thd testbench runs once, at ss_cold, for about 2.1 core-minutes (125 s), most of it the model's fit, and the split of the integrated noise adds about 6 s to each outnoise run. The model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about 90 minutes, and about 27 to 39 core-minutes of the 200 are left for the extraction of the signal path.
+A clean-clone run of `.ci/run` on the last revision that changed a sign-off testbench's results (8 cores, empty HOME, under `/usr/bin/time`) took 26.6 minutes and 163.2 core-minutes of CPU (160.0 user, 3.1 system). Two clean-clone runs of earlier revisions with the same testbenches took 25.8 and 28.1 minutes and 161.2 and 172.7 core-minutes, so clean-clone runs move by about 10 % from run to run on one host. The figures below come from that host. The clean-clone run of this revision, whose testbenches give the same figures, took 53.1 minutes and 344.0 core-minutes (339.6 user, 4.5 system) on a host where one function run at tt alone took 109 s of CPU, twice the 55 s below, so the CPU time scales with the host. Most of it is the 105 runs of the function testbench, about 55 s of CPU each with the drawn first stage extracted. The feedback arrays are nine wide units a resistor, because a first array of 36 small units a resistor made each function run 39 % slower. A trim decision takes 5 clk cycles, so the function testbench's transient is 59 us, but most of its time goes into the clock and control edges rather than the quiet time between them. From single runs at tt, the 100 runs of cmoffset add about 15 core-minutes (about 9 s of ngspice each), acquire about 5 (50 to 65 s a run) and powerup about 3 (25 to 45 s a run). The thd testbench runs once, at ss_cold, for about 2.1 core-minutes (125 s), most of it the model's fit, and the split of the integrated noise adds about 6 s to each outnoise run. The model testbench (five corners and the rerun of its fault) adds about 13 core-minutes, the drift testbench about 4, the controller testbench (run twice, once for its fault) about 3 and the flow about 2. On a 2-core machine the same run needs about 90 minutes, and about 27 to 39 core-minutes of the 200 are left for the extraction of the signal path.
 
 Each bench computes its figures with an include from `benches/measure` (loop margin and loop gain from Tian's probe, open-loop gain with the gain-bandwidth read from the slope, settling, trim span, input noise, integrated output noise, decision noise referred to the input, referred noise of a block, start-up time, output common-mode error, the trim search step, the box drift and the whole-circuit figures). `tests/run_measure.sh` runs every include against circuits and waveforms with a known answer, and checks that a missing or garbled input ends in an error rather than a figure. The scripts that compute figures outside ngspice have their own known-answer tests, all run by `make test`: `tests/run_model_tests.py` (the model's fit and figures), `tests/run_logic_counts.sh` (the controller bench's counts), `tests/run_flow_figures.sh` (the flow's slack and violations), `tests/run_bench_table.py` (the tables behind the plots) and `tests/run_trim_yield.py` (the trim yield of `benches/datasheet/trim_yield.py`).
 
